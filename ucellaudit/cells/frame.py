@@ -30,6 +30,17 @@ def logic_implants(cell, width):
     box(cell, "psdm.drawing", 0, T.IMPLANT_Y, width, T.ROW_HEIGHT + T.WELL_OVERHANG)
 
 
+def raised_implants(cell, width):
+    """As logic_implants, but nsdm reaches RAISED_IMPLANT_Y in the interior (over the pfet gate contacts),
+    keeping the template's line within IMPLANT_EDGE of each side."""
+    edge, top = T.IMPLANT_EDGE, T.ROW_HEIGHT + T.WELL_OVERHANG
+    box(cell, "nsdm.drawing", 0, -T.WELL_OVERHANG, width, T.IMPLANT_Y)
+    box(cell, "nsdm.drawing", edge, T.IMPLANT_Y, width - edge, T.RAISED_IMPLANT_Y)
+    box(cell, "psdm.drawing", 0, T.IMPLANT_Y, edge, top)
+    box(cell, "psdm.drawing", width - edge, T.IMPLANT_Y, width, top)
+    box(cell, "psdm.drawing", edge, T.RAISED_IMPLANT_Y, width - edge, top)
+
+
 def body_pins(cell):
     """VPB as an nwell pin under the VPWR rail, VNB as a pwell pin under the VGND rail."""
     x, top = T.TRACK_X0, T.ROW_HEIGHT
@@ -39,11 +50,11 @@ def body_pins(cell):
     label(cell, "pwell.label", "VNB", x, 0)
 
 
-def logic_frame(cell, width):
+def logic_frame(cell, width, implants=logic_implants):
     """Everything a logic or fill cell has besides its devices."""
     boundary_and_rails(cell, width)
     nwell(cell, width)
-    logic_implants(cell, width)
+    implants(cell, width)
     body_pins(cell)
 
 

@@ -22,6 +22,7 @@ class CellSpec:
     draw: Callable
     functions: dict = field(default_factory=dict)   # output pin -> Liberty function
     nearest_kit_cell: str = ""                     # sky130_fd_sc_hd cell it stands beside
+    input_driver: str = ""      # pass-transistor inputs: the cell (of ours) its Liberty assumes drives them
 
     @property
     def name(self):

@@ -27,11 +27,31 @@ class Mos(db.PCellDeclarationHelper):
                          self.poly_below, self.poly_above)
 
 
+class Strip(db.PCellDeclarationHelper):
+    """Diffusion strip of devices sharing source/drain regions, contacted where flagged."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("widths", self.TypeList, "Device widths, left to right (um)", default=["0.42"])
+        self.param("contacts", self.TypeString, "1/0 per source/drain region: contacted or bare",
+                   default="11")
+        self.param("l", self.TypeDouble, "Gate length (um)", default=T.GATE_L)
+        self.param("stretch", self.TypeList, "Extra width per inner region (um)", default=[])
+
+    def produce_impl(self):
+        devices.draw_strip(self.cell, [float(w) for w in self.widths], [c == "1" for c in self.contacts],
+                           self.l, T.POLY_ENDCAP, T.POLY_ENDCAP, [float(s) for s in self.stretch] or None)
+
+
 class PolyContact(db.PCellDeclarationHelper):
     """licon1 on a poly pad with li1 over it."""
 
+    def __init__(self):
+        super().__init__()
+        self.param("li1_along", self.TypeString, "li1 enclosure direction (x or y)", default="y")
+
     def produce_impl(self):
-        devices.draw_poly_contact(self.cell)
+        devices.draw_poly_contact(self.cell, self.li1_along)
 
 
 class Rail(db.PCellDeclarationHelper):
@@ -57,7 +77,7 @@ class Tap(db.PCellDeclarationHelper):
         devices.draw_tap(self.cell, self.length, self.strap_to)
 
 
-PCELLS = {"mos": Mos, "poly_contact": PolyContact, "rail": Rail, "tap": Tap}
+PCELLS = {"mos": Mos, "strip": Strip, "poly_contact": PolyContact, "rail": Rail, "tap": Tap}
 
 
 def _library():

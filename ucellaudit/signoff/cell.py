@@ -76,14 +76,17 @@ def lvs_row(cell, library_gds: Path, schematic: Path, run_dir: Path):
 
 
 def row_subckt(top, names, schematic):
-    """A row of hand subcircuits on shared rails: body pins tie to the rails, as the taps do."""
+    """A row of hand subcircuits on shared rails: body pins tie to the rails, as the taps do.
+
+    The inverter's signals are the row's pins; any other cell's signals are nets of their own."""
     logic = by_name(arrange.INVERTER)
     signals = logic.pins_of("INPUT") + logic.pins_of("OUTPUT")
-    tie = {"VPB": "VPWR", "VNB": "VGND"}
+    tie = {"VPB": "VPWR", "VGND": "VGND", "VPWR": "VPWR", "VNB": "VGND"}
     lines = [f".subckt {top} {' '.join(signals)} VPWR VGND"]
     for k, name in enumerate(names):
         ports = subckt_ports(schematic, name)
-        lines.append(f"X{k} {' '.join(tie.get(p, p) for p in ports)} {name}")
+        nets = [tie.get(p, p if name == arrange.INVERTER else f"x{k}_{p}") for p in ports]
+        lines.append(f"X{k} {' '.join(nets)} {name}")
     return "\n".join(lines + [f".ends {top}", ""])
 
 

@@ -28,10 +28,7 @@ IMPLANT_Y = NWELL_Y            # nsdm below, psdm above, in logic and fill cells
 TAP_PSDM_TOP = IMPLANT_Y - 0.38            # tap psdm stops nsdm.2-apart from a neighbour's psdm
 TAP_NSDM_BOTTOM = IMPLANT_Y + 0.38         # tap nsdm starts psdm.2-apart from a neighbour's nsdm
 
-# ---------------------------------------------------------------- device windows
-NDIFF_Y = (0.36, 1.42)         # nfet diffusion window: widest nfet 1.06
-PDIFF_Y = (1.97, 3.72)         # pfet diffusion window: widest pfet 1.75
-POLY_CONTACT_Y = 1.695         # centre of poly licons, between the diffusion windows
+# ---------------------------------------------------------------- device limits
 NFET_W_MIN = 0.36              # allowed inside areaid.standardc
 PFET_W_MIN = 0.42
 GATE_L = 0.15
@@ -50,16 +47,54 @@ LICON_POLY_ENC = 0.05          # licon.8
 LICON_POLY_ENC_END = 0.08      # licon.8a
 LICON_POLY_DIFF_SPACE = 0.19   # licon.14
 NPC_LICON_ENC = 0.10           # licon.15
-NPC_Y = (POLY_CONTACT_Y - LICON / 2 - NPC_LICON_ENC,   # the poly-contact band (npc), full cell width
-         POLY_CONTACT_Y + LICON / 2 + NPC_LICON_ENC)
+LICON_POLY_PSDM_SPACE = 0.11   # licon.9: a poly licon keeps this far from psdm
+LICON_POLY_PDIFF_SPACE = 0.235 # licon.9 + psdm.5a, as Magic checks it against p diffusion
 LI1_LICON_ENC_END = 0.08       # li.5
+LI1_WIDTH = 0.17               # li.1
+LI1_SPACE = 0.17               # li.3
 MCON = 0.17                    # ct.1
+MCON_SPACE = 0.19              # ct.2
+MET1_WIRE = 0.14               # m1.1
+MET1_SPACE = 0.14              # m1.2
+MET1_MCON_ENC = 0.03           # m1.4
 MET1_MCON_ENC_END = 0.06       # m1.5
 POLY_ENDCAP = 0.13             # poly.8
+POLY_SPACE = 0.21              # poly.2
+POLY_DIFF_SPACE = 0.075        # poly.4
 DIFF_EXT = 0.25                # poly.7
 NSDM_PSDM_ENC = 0.125          # nsd.5a / psd.5a
 NWELL_PDIFF_ENC = 0.18         # diff/tap.8
 NWELL_NDIFF_SPACE = 0.34       # diff/tap.9
+
+# ---------------------------------------------------------------- gate contacts and device windows
+# Gate contacts sit in rows below the implant line: a poly licon keeps licon.9 from psdm.  The main
+# row serves every cell; cells whose nfets stay under NDIFF_LOW_TOP also use the low row, one pad
+# height and a poly space under it, so that neighbouring gates can both be contacted.
+POLY_PAD_HEIGHT = LICON + 2 * LICON_POLY_ENC_END
+POLY_CONTACT_Y = IMPLANT_Y - LICON_POLY_PSDM_SPACE - LICON / 2          # 1.585
+POLY_CONTACT_LOW_Y = POLY_CONTACT_Y - POLY_PAD_HEIGHT - POLY_SPACE      # 1.045
+NDIFF_BOTTOM = 0.35            # nfet diffusion starts here (its contacts' li1 clears the VGND rail's by far)
+NDIFF_Y = (NDIFF_BOTTOM, POLY_CONTACT_Y - LICON / 2 - LICON_POLY_DIFF_SPACE)          # widest nfet 0.96
+NDIFF_LOW_TOP = POLY_CONTACT_LOW_Y - LICON / 2 - LICON_POLY_DIFF_SPACE               # 0.77: nfet 0.42
+# pfet contacts' li1 stays li.3 under the VPWR rail's li1 (non-VPWR nets)
+PDIFF_TOP = ROW_HEIGHT - RAIL_LI1_WIDTH / 2 - LI1_SPACE - LI1_LICON_ENC_END + LICON_DIFF_ENC_END  # 3.805
+PDIFF_Y = (max(IMPLANT_Y + NSDM_PSDM_ENC, NWELL_Y + NWELL_PDIFF_ENC,
+               POLY_CONTACT_Y + LICON / 2 + LICON_POLY_PDIFF_SPACE), PDIFF_TOP)    # widest pfet 1.845
+NPC_Y = (POLY_CONTACT_Y - LICON / 2 - NPC_LICON_ENC,     # the poly-contact band (npc), full cell width
+         POLY_CONTACT_Y + LICON / 2 + NPC_LICON_ENC)
+NPC_LOW_Y = (POLY_CONTACT_LOW_Y - LICON / 2 - NPC_LICON_ENC, NPC_Y[1])   # band of cells using both rows
+
+# Cells with raised pfets (many independent gates, e.g. the hybrid adder): pfet gates are contacted in two
+# rows of their own above a li1 channel over the main row, and the cell's interior keeps nsdm up to
+# RAISED_IMPLANT_Y (licon.9 from those contacts); within IMPLANT_EDGE of each side the implant line stays
+# at IMPLANT_Y, so neighbours abut as usual.
+POLY_CONTACT_HIGH_Y = POLY_CONTACT_Y + LICON + 2 * LI1_SPACE + LI1_WIDTH          # 2.265
+POLY_CONTACT_HIGH2_Y = POLY_CONTACT_HIGH_Y + POLY_PAD_HEIGHT + POLY_SPACE         # 2.805
+RAISED_IMPLANT_Y = POLY_CONTACT_HIGH2_Y + LICON / 2 + LICON_POLY_PSDM_SPACE       # 3.0
+PDIFF_RAISED_BOTTOM = RAISED_IMPLANT_Y + NSDM_PSDM_ENC                             # 3.125
+IMPLANT_EDGE = 0.38            # nsd.2 / psd.2 width: the implant line's run at each side
+NPC_HIGH_Y = (POLY_CONTACT_HIGH_Y - LICON / 2 - NPC_LICON_ENC, POLY_CONTACT_HIGH2_Y + LICON / 2 + NPC_LICON_ENC)
+
 
 # ---------------------------------------------------------------- latch-up and taps
 LATCHUP_REACH = 15.0           # LU.2 / LU.3: every diffusion within 15 um of a tap contact

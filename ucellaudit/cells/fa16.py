@@ -1,0 +1,112 @@
+"""Hybrid full adder, 16 transistors (shared/references/hybrid_fa16_180nm.txt), sized for SKY130.
+
+COUT takes A (not B) through its second transmission gate, so that the pfets form one chain and the
+nfets two, with every column's nfet and pfet in line and most source/drain nets the same above and
+below:  columns  CIN | X/XN | XN/X | X/XN | B/BN | A || B | X  (nfet gate / pfet gate where they differ).
+Shared gates are contacted once; split columns have their nfet gate contacted in the low or main row
+and their pfet gate (raised pfets) in the two rows above the li1 channel, so that neighbouring contacts
+never share a row.  Input and output pins are their nets' pfet source/drain li1 widened onto a routing
+track (B: its nfet drain); pcells/router.py wires the rest.
+"""
+import math
+
+from ..pcells.devices import strip_layout
+from ..pcells.geometry import box
+from ..pcells.router import CellNets
+from ..tech import T
+from .frame import logic_frame, raised_implants, signal_pin
+from .placement import access_points, contact_gate, dbox, place_strip, rails, reserve_access, route_cell, sd_box
+from .spec import BODY_PINS, POWER_PINS, CellSpec, Pin
+from .wires import li1, poly
+
+SITES = 10
+STRIP_GAP = 0.27                      # difftap.3 between the two strips of a row
+# strip: widths, source/drain nets, gate nets, stretch of the inner regions (keeps the rows in line)
+N_STRIPS = (((0.42,) * 6, ("X", "SUM", "CIN", "COUT", "A", "X", "B"), ("CIN", "X", "XN", "X", "B", "A"),
+             (0, 0, 0, 0, 0.06)),
+            ((0.42,) * 2, ("BN", "VGND", "XN"), ("B", "X"), (0.06,)))
+P_STRIPS = (((0.42, 0.42, 0.42, 0.42, 0.42, 0.65), ("XN", "SUM", "CIN", "COUT", "A", "X", "BN"),
+             ("CIN", "XN", "X", "XN", "BN", "A"), (0, 0, 0, 0, 0)),
+            ((0.65, 0.42), ("BN", "VPWR", "XN"), ("B", "X"), (0,)))
+# contact row per column: one entry for a shared gate, (nfet row, pfet row) for a split one
+LOW, MAIN, HIGH, HIGH2 = (T.POLY_CONTACT_LOW_Y, T.POLY_CONTACT_Y, T.POLY_CONTACT_HIGH_Y,
+                          T.POLY_CONTACT_HIGH2_Y)
+CONTACT_ROWS = (MAIN, (LOW, HIGH), (MAIN, HIGH2), (LOW, HIGH), (MAIN, HIGH2), HIGH, LOW, MAIN)
+P_PINS = ("SUM", "CIN", "COUT", "A")    # pins on their pfet source/drain li1; B on its nfet drain
+ROUTE_ORDER = ("X", "XN", "B", "A", "CIN", "BN", "SUM", "COUT")
+# pin -> which of its access points (bottom to top) stay free of other nets' met1 (none: with any kept,
+# the router finds no way through the 10 sites)
+ACCESS_KEPT = {}
+PIN_TOP = T.ROW_HEIGHT - T.RAIL_LI1_WIDTH / 2 - T.LI1_SPACE
+B_PIN_TOP = T.POLY_CONTACT_LOW_Y - T.LICON / 2 - T.LI1_SPACE
+
+
+def pin_box(x0, y0, x1, y1, side=0):
+    """A source/drain li1 widened onto a vertical routing track: the nearest, or the first one on
+    `side` (-1 left, +1 right) of its centre, away from a neighbour."""
+    steps = ((x0 + x1) / 2 - T.TRACK_X0) / T.SITE_WIDTH
+    k = round(steps) if side == 0 else (math.floor(steps + 1e-9) if side < 0 else math.ceil(steps - 1e-9))
+    centre = T.TRACK_X0 + k * T.SITE_WIDTH
+    return min(x0, centre - T.LICON / 2), y0, max(x1, centre + T.LICON / 2), y1
+
+
+def strip_places(strips, y, x=T.EDGE_DIFF):
+    """(x, y, widths, sd_nets, gate_nets, stretch) of each strip of a row, left to right from x."""
+    places = []
+    for widths, sd_nets, gate_nets, stretch in strips:
+        places.append((x, y, widths, sd_nets, gate_nets, stretch))
+        x += strip_layout([n is not None for n in sd_nets], T.GATE_L, list(widths), list(stretch))[2] + STRIP_GAP
+    return places
+
+
+def draw_fa16(cell):
+    width = SITES * T.SITE_WIDTH
+    logic_frame(cell, width, implants=raised_implants)
+    box(cell, "npc.drawing", 0, T.NPC_LOW_Y[0], width, T.NPC_LOW_Y[1])
+    box(cell, "npc.drawing", 0, T.NPC_HIGH_Y[0], width, T.NPC_HIGH_Y[1])
+    nets = CellNets(width, T.ROW_HEIGHT)
+    rails(nets, width)
+    n_top, p_bottom = T.NDIFF_LOW_TOP, T.PDIFF_RAISED_BOTTOM
+    n_places = strip_places(N_STRIPS, T.NDIFF_BOTTOM)
+    p_places = strip_places(P_STRIPS, p_bottom)
+    n_gates = [g for x, y, w, sd, gn, st in n_places for g in place_strip(cell, nets, x, y, w, sd, gn, list(st))]
+    p_gates = [g for x, y, w, sd, gn, st in p_places for g in place_strip(cell, nets, x, y, w, sd, gn, list(st))]
+    for rows, (n_net, left, _), (p_net, p_left, _) in zip(CONTACT_ROWS, n_gates, p_gates):
+        assert abs(left - p_left) < 1e-9, "nfet and pfet gates out of line"
+        if isinstance(rows, tuple):
+            contact_gate(cell, nets, n_net, left, n_top, rows[0])
+            contact_gate(cell, nets, p_net, left, p_bottom, rows[1])
+        else:
+            assert n_net == p_net
+            poly(cell, left, n_top, left + T.GATE_L, p_bottom)
+            contact_gate(cell, nets, n_net, left, n_top, rows)
+    for places, rail, y_rail in ((n_places, "VGND", 0.0), (p_places, "VPWR", T.ROW_HEIGHT)):
+        for x, y, w, sd, _, st in places:
+            if rail in sd:
+                x0, y0, x1, y1 = sd_box(x, y, w, sd, sd.index(rail), list(st))
+                li1(cell, x0, min(y0, y_rail), x1, max(y1, y_rail))
+    pins = {}
+    x, y, w, sd, _, st = p_places[0]
+    for net in P_PINS:
+        x0, y0, x1, _ = sd_box(x, y, w, sd, sd.index(net), list(st))
+        pins[net] = pin_box(x0, y0, x1, PIN_TOP)
+    x, y, w, sd, _, st = n_places[0]
+    x0, y0, x1, _ = sd_box(x, y, w, sd, sd.index("B"), list(st))
+    pins["B"] = pin_box(x0, y0, x1, B_PIN_TOP)
+    for net, corners in pins.items():
+        nets.add(net, "li1", dbox(*corners))
+        reserve_access(nets, net, [access_points(*corners)[k] for k in ACCESS_KEPT.get(net, ())])
+    route_cell(cell, nets, ROUTE_ORDER, pins)
+    for net, corners in pins.items():
+        signal_pin(cell, net, *corners)
+
+
+FA16_1 = CellSpec(
+    base="fa16_1", sites=SITES, lef_class="CORE",
+    pins=(Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CIN", "INPUT"), Pin("COUT", "OUTPUT"),
+          Pin("SUM", "OUTPUT")) + POWER_PINS + BODY_PINS,
+    draw=draw_fa16,
+    functions={"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"},
+    nearest_kit_cell="sky130_fd_sc_hd__fa_1",
+    input_driver="uca12t_buf_2",
+)

@@ -1,0 +1,124 @@
+"""Placing devices and gate contacts of a routed cell, and handing their li1 to the router by net.
+
+Cells with many independent nets (the adders) are drawn in two steps: this module places diffusion
+strips and gate contacts and records every li1 terminal under its net; pcells/router.py then wires the
+nets on li1 and met1.
+"""
+import math
+
+import klayout.db as db
+
+from ..pcells import devices
+from ..pcells.library import place
+from ..pcells.router import CellNets, route
+from ..tech import T
+from .wires import gate_contact, li1, poly
+
+DBU = 0.001
+
+
+def dbox(x0, y0, x1, y1):
+    return db.DBox(T.snap(x0), T.snap(y0), T.snap(x1), T.snap(y1)).to_itype(DBU)
+
+
+def place_strip(cell, nets: CellNets, x, y, widths, sd_nets, gate_nets, stretch=None):
+    """A diffusion strip at (x, y): regions named by `sd_nets` (None: bare), gates by `gate_nets`.
+
+    Records each contacted region's li1 under its net; returns [(gate net, gate left x, width)].
+    """
+    contacts = "".join("0" if net is None else "1" for net in sd_nets)
+    place(cell, "strip", x, y, widths=[f"{w:g}" for w in widths], contacts=contacts, l=T.GATE_L,
+          stretch=[f"{s:g}" for s in stretch or []])
+    columns, gates, _ = devices.strip_layout([c == "1" for c in contacts], T.GATE_L, list(widths), stretch)
+    for k, (net, column) in enumerate(zip(sd_nets, columns)):
+        if net is None:
+            continue
+        height = max(widths[max(k - 1, 0)], widths[min(k, len(widths) - 1)])
+        bottom, top = devices.sd_li1_span(height)
+        nets.add(net, "li1", dbox(x + column, y + bottom, x + column + T.LICON, y + top))
+    return [(net, x + g, w) for net, g, w in zip(gate_nets, gates, widths)]
+
+
+def sd_box(x, y, widths, sd_nets, k, stretch=None):
+    """(x0, y0, x1, y1) of the li1 over region k of a strip placed as place_strip places it."""
+    contacts = [net is not None for net in sd_nets]
+    columns, _, _ = devices.strip_layout(contacts, T.GATE_L, list(widths), stretch)
+    height = max(widths[max(k - 1, 0)], widths[min(k, len(widths) - 1)])
+    bottom, top = devices.sd_li1_span(height)
+    return x + columns[k], y + bottom, x + columns[k] + T.LICON, y + top
+
+
+def contact_gate(cell, nets: CellNets, net, gate_left, diff_edge, pad_y, pad_x=None):
+    """A gate contact on row pad_y, its poly run from the gate's diffusion edge (diff_edge) to the pad.
+
+    pad_x defaults to the gate's centre; a pad beside it is joined by a poly jog at pad height.
+    """
+    l = T.GATE_L
+    centre = gate_left + l / 2
+    pad_x = centre if pad_x is None else pad_x
+    poly(cell, gate_left, min(diff_edge, pad_y), gate_left + l, max(diff_edge, pad_y))
+    if abs(pad_x - centre) > 1e-9:
+        poly(cell, min(gate_left, pad_x), pad_y - l / 2, max(gate_left + l, pad_x), pad_y + l / 2)
+    gate_contact(cell, pad_x, pad_y, li1_along="x")
+    h = T.LICON / 2
+    e = T.LI1_LICON_ENC_END
+    nets.add(net, "li1", dbox(pad_x - h - e, pad_y - h, pad_x + h + e, pad_y + h))
+
+
+def rails(nets: CellNets, width):
+    """The rails' li1 and met1 as shapes of VGND and VPWR."""
+    half_li, half_m = T.RAIL_LI1_WIDTH / 2, T.RAIL_MET1_WIDTH / 2
+    for net, y in (("VGND", 0.0), ("VPWR", T.ROW_HEIGHT)):
+        nets.add(net, "li1", dbox(0, y - half_li, width, y + half_li))
+        nets.add(net, "met1", dbox(0, y - half_m, width, y + half_m))
+
+
+def access_points(x0, y0, x1, y1):
+    """Crossings of a vertical li1 track and a horizontal met1 track where an mcon fits inside the pin
+    (x0, y0, x1, y1), bottom to top."""
+    h = T.MCON / 2
+    points = []
+    k = math.ceil((x0 + h - T.TRACK_X0) / T.SITE_WIDTH - 1e-9)
+    while T.TRACK_X0 + k * T.SITE_WIDTH + h <= x1 + 1e-9:
+        j = math.ceil((y0 + h - T.TRACK / 2) / T.TRACK - 1e-9)
+        while T.TRACK / 2 + j * T.TRACK + h <= y1 + 1e-9:
+            points.append((T.TRACK_X0 + k * T.SITE_WIDTH, T.TRACK / 2 + j * T.TRACK))
+            j += 1
+        k += 1
+    return sorted(points, key=lambda p: (p[1], p[0]))
+
+
+def reserve_access(nets: CellNets, net, points):
+    """Keep other nets' met1 off a pin's access points: a via pad square at each, a keep-out of its own
+    ("NET:access", never drawn) that only the pin's net may cross."""
+    pad = T.MCON / 2 + T.MET1_MCON_ENC_END
+    for x, y in points:
+        nets.add(f"{net}:access", "met1", dbox(x - pad, y - pad, x + pad, y + pad))
+
+
+def draw_routes(cell, wires):
+    """Insert the router's wiring (li1, met1, mcon regions per net) into the cell."""
+    layout = cell.layout()
+    for layers in wires.values():
+        for layer, region in layers.items():
+            name = "mcon.drawing" if layer == "mcon" else f"{layer}.drawing"
+            cell.shapes(layout.layer(*T.LAYERS[name])).insert(region)
+
+
+def route_cell(cell, nets: CellNets, order, pins=()):
+    """Route `order` over the placed shapes and draw the result.
+
+    The met1 wiring of each net in `pins` becomes part of that pin (met1.pin, labelled on every piece):
+    a block router reaches the pin there, where otherwise the cell's own met1 would be an obstruction
+    over the li1 pin beneath it."""
+    wires = route(nets, order, DBU)
+    draw_routes(cell, wires)
+    layout = cell.layout()
+    for net in pins:
+        metal = wires.get(net, {}).get("met1", db.Region())
+        for polygon in metal.merged().each():
+            cell.shapes(layout.layer(*T.LAYERS["met1.pin"])).insert(polygon)
+            inner = next(db.Region(polygon).decompose_trapezoids_to_region().each()).bbox().center()
+            cell.shapes(layout.layer(*T.LAYERS["met1.label"])).insert(db.Text(net, inner.x, inner.y))
+
+
