@@ -19,6 +19,9 @@ def test_audit_clean_library_exits_0_and_writes_report(built, tmp_path):
     code, out, err = run_cli("audit", "--gds", gds, "--lef", lef, "--report", report)
     assert (code, err) == (0, "")
     for cell, sites, kit_cell, kit_sites in (("uca12t_inv_1", 3, "sky130_fd_sc_hd__inv_1", 3),
+                                             ("uca12t_buf_2", 5, "sky130_fd_sc_hd__buf_2", 4),
+                                             ("uca12t_fa16_1", 10, "sky130_fd_sc_hd__fa_1", 16),
+                                             ("uca12t_fa_1", 16, "sky130_fd_sc_hd__fa_1", 16),
                                              ("uca12t_tap_1", 1, "sky130_fd_sc_hd__tapvpwrvgnd_1", 1),
                                              ("uca12t_fill_1", 1, "sky130_fd_sc_hd__fill_1", 1)):
         assert [cell, str(sites), kit_cell, str(kit_sites)] in [line.split() for line in out.splitlines()]

@@ -7,23 +7,28 @@ import pytest
 
 from cases import damage
 from conftest import REPO
+from stages import cells_under_test
 from ucellaudit import kit
-from ucellaudit.cells import CELLS
+from ucellaudit.cells import CELLS, by_name
 from ucellaudit.checks import run_all
 from ucellaudit.checks.view import LibraryView
 from ucellaudit.drivers._process import cores
 from ucellaudit.signoff.cell import signoff_cell, signoff_library
+from ucellaudit.signoff.function import check_function
 from ucellaudit.signoff.kit_xor import kit_twins
 from ucellaudit.signoff.latchup import prove_tap_pitch
 
 SCHEMATIC = REPO / "library" / "spice" / "uca12t.spice"
+VERILOG = REPO / "library" / "verilog" / "uca12t.v"
 DAMAGED_CELL = "uca12t_inv_1"
 CELL_NAMES = [spec.name for spec in CELLS]
 
 
 @pytest.fixture(scope="session")
-def signoff(built, tmp_path_factory):
-    results = signoff_library(built[0], SCHEMATIC, tmp_path_factory.mktemp("signoff"))
+def signoff(built, tmp_path_factory, request):
+    """Sign-off of the cells this session's tests name (a CI stage runs only its own), in parallel."""
+    cells = sorted(cells_under_test(request.session) & set(CELL_NAMES))
+    results = signoff_library(built[0], SCHEMATIC, tmp_path_factory.mktemp("signoff"), cells=cells)
     return {r.cell: r for r in results}
 
 
@@ -93,3 +98,16 @@ def damaged(built, tmp_path_factory):
 def test_layout_damage_caught_by_its_own_check_only(damaged, name):
     gds, lef, result = damaged[name]
     assert fired(gds, lef, result) == LAYOUT_DAMAGES[name][1]
+
+
+@pytest.mark.parametrize("cell", ["uca12t_fa16_1"])
+def test_hybrid_with_an_inner_node_cut_fails_its_model_and_lvs_and_stays_drc_clean(built, tmp_path, cell):
+    """BN cut from the weak inverter's nfet (its mcons removed): the extracted cell no longer follows
+    its Verilog model, LVS fails too, and neither DRC deck nor the audit checks see anything."""
+    gds_dir = damage.hybrid_node_cut(built[0].parent, tmp_path / "cut")
+    function = check_function(gds_dir, VERILOG, tmp_path / "function", cells=[by_name(cell)])
+    assert all(not c.passed for results in function.corners.values() for c in results if c.cell == cell)
+    result = signoff_cell(cell, gds_dir / built[0].name, SCHEMATIC, tmp_path / "signoff")
+    assert all(r.clean for r in result.drc.values())
+    assert not result.lvs.match
+    assert run_all(LibraryView.load(gds_dir / built[0].name, built[1])) == []

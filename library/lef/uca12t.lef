@@ -398,9 +398,9 @@ MACRO uca12t_fa_1
       LAYER li1 ;
         RECT 0.145 3.115 0.370 3.825 ;
       LAYER met1 ;
-        RECT 0.095 2.235 0.385 2.525 ;
-        RECT 0.170 2.525 0.310 3.015 ;
-        RECT 0.095 3.015 0.385 3.305 ;
+        RECT 0.075 0.515 0.365 0.805 ;
+        RECT 0.170 0.805 0.310 1.275 ;
+        RECT 0.095 1.275 0.385 1.565 ;
     END
   END COUT
   PIN SUM
@@ -453,7 +453,7 @@ MACRO uca12t_fa_1
         RECT 3.300 0.085 3.470 0.725 ;
         RECT 5.450 0.085 5.620 0.725 ;
         RECT 6.310 0.085 6.480 0.725 ;
-        RECT 0.200 0.395 0.370 0.725 ;
+        RECT 0.200 0.395 0.370 0.555 ;
         RECT 1.060 0.395 1.230 0.725 ;
         RECT 1.490 0.395 1.660 0.555 ;
         RECT 1.920 0.395 2.090 0.725 ;
@@ -468,20 +468,28 @@ MACRO uca12t_fa_1
         RECT 2.695 0.455 2.780 0.625 ;
         RECT 5.190 0.475 5.265 0.645 ;
         RECT 5.795 0.475 5.880 0.645 ;
-        RECT 0.155 0.555 0.200 2.465 ;
+        RECT 0.135 0.555 0.305 0.745 ;
+        RECT 0.305 0.555 0.370 0.725 ;
         RECT 1.415 0.555 1.660 0.725 ;
         RECT 4.590 0.555 4.825 0.725 ;
-        RECT 6.740 0.555 6.955 0.725 ;
-        RECT 6.955 0.555 7.065 2.375 ;
-        RECT 0.200 0.725 0.325 2.465 ;
-        RECT 6.895 0.725 6.955 2.545 ;
+        RECT 6.740 0.555 6.895 0.725 ;
+        RECT 6.895 0.555 7.065 0.615 ;
+        RECT 6.895 0.615 7.125 0.785 ;
+        RECT 6.955 0.785 7.125 3.115 ;
+        RECT 0.495 0.895 0.665 1.130 ;
+        RECT 0.665 0.895 0.745 1.065 ;
         RECT 1.355 0.895 5.765 0.960 ;
+        RECT 0.335 0.960 0.495 1.130 ;
         RECT 1.195 0.960 5.585 1.065 ;
         RECT 5.585 0.960 5.665 1.130 ;
         RECT 5.835 0.960 5.915 1.130 ;
+        RECT 6.445 0.960 6.775 1.130 ;
         RECT 1.195 1.065 1.525 1.130 ;
         RECT 2.485 1.065 2.815 1.130 ;
         RECT 3.865 1.065 4.195 1.130 ;
+        RECT 6.095 1.115 6.445 1.285 ;
+        RECT 6.445 1.130 6.625 1.285 ;
+        RECT 0.155 1.335 0.325 3.115 ;
         RECT 0.915 1.335 5.205 1.500 ;
         RECT 5.205 1.340 5.270 1.385 ;
         RECT 5.205 1.385 5.315 1.445 ;
@@ -493,7 +501,6 @@ MACRO uca12t_fa_1
         RECT 0.765 1.505 1.095 1.670 ;
         RECT 2.055 1.505 2.385 1.670 ;
         RECT 3.435 1.505 3.765 1.670 ;
-        RECT 0.495 1.855 0.665 2.720 ;
         RECT 1.775 2.015 4.465 2.175 ;
         RECT 1.775 2.175 4.295 2.180 ;
         RECT 4.295 2.175 4.785 2.215 ;
@@ -504,22 +511,15 @@ MACRO uca12t_fa_1
         RECT 4.295 2.215 6.015 2.350 ;
         RECT 4.615 2.350 6.015 2.385 ;
         RECT 6.015 2.350 6.185 2.385 ;
-        RECT 6.955 2.375 7.125 3.115 ;
-        RECT 0.665 2.535 0.825 2.725 ;
-        RECT 0.825 2.555 4.725 2.725 ;
+        RECT 1.615 2.535 1.785 2.555 ;
+        RECT 1.455 2.555 4.725 2.725 ;
         RECT 4.725 2.555 4.905 2.890 ;
-        RECT 5.235 2.555 6.445 2.725 ;
-        RECT 6.445 2.555 6.625 2.890 ;
-        RECT 0.335 2.720 0.665 2.725 ;
         RECT 4.905 2.720 5.055 2.890 ;
-        RECT 6.625 2.720 6.775 2.890 ;
-        RECT 0.335 2.725 0.665 2.890 ;
-        RECT 1.415 2.725 1.585 3.115 ;
-        RECT 0.155 3.075 0.325 3.115 ;
+        RECT 1.455 2.725 1.625 3.115 ;
         RECT 4.655 3.075 4.825 3.285 ;
         RECT 0.630 3.115 0.800 3.995 ;
         RECT 1.060 3.115 1.230 3.785 ;
-        RECT 1.415 3.115 1.660 3.285 ;
+        RECT 1.455 3.115 1.660 3.285 ;
         RECT 1.920 3.115 2.165 3.285 ;
         RECT 2.350 3.115 2.520 3.995 ;
         RECT 2.695 3.115 2.950 3.285 ;
@@ -547,16 +547,22 @@ MACRO uca12t_fa_1
         RECT 5.035 0.490 5.735 0.630 ;
         RECT 1.355 0.495 1.645 0.785 ;
         RECT 4.595 0.495 4.885 0.785 ;
-        RECT 0.510 0.570 1.355 0.710 ;
+        RECT 0.590 0.570 1.355 0.710 ;
         RECT 1.935 0.610 2.225 0.685 ;
         RECT 5.035 0.630 5.325 0.705 ;
-        RECT 0.510 0.710 0.650 1.795 ;
-        RECT 4.690 0.785 4.830 2.570 ;
-        RECT 0.435 1.795 0.725 2.085 ;
-        RECT 5.175 2.495 5.465 2.785 ;
-        RECT 4.690 2.570 5.175 2.710 ;
-        RECT 4.670 2.710 4.830 2.850 ;
-        RECT 4.670 2.850 4.810 3.015 ;
+        RECT 0.590 0.710 0.805 0.835 ;
+        RECT 1.490 0.785 1.630 1.270 ;
+        RECT 4.690 0.785 4.830 2.170 ;
+        RECT 0.515 0.835 0.805 1.125 ;
+        RECT 6.035 1.055 6.325 1.345 ;
+        RECT 1.630 1.130 1.770 2.475 ;
+        RECT 6.050 1.345 6.190 1.630 ;
+        RECT 5.590 1.490 5.730 2.310 ;
+        RECT 5.730 1.490 6.050 1.630 ;
+        RECT 4.690 2.170 5.590 2.310 ;
+        RECT 4.670 2.310 4.830 2.450 ;
+        RECT 4.670 2.450 4.810 3.015 ;
+        RECT 1.555 2.475 1.845 2.765 ;
         RECT 4.595 3.015 4.885 3.305 ;
         RECT 1.935 3.055 2.225 3.130 ;
         RECT 2.635 3.055 2.925 3.345 ;

@@ -100,6 +100,39 @@ def only_contact_removed(gds: Path, cell_name: str, out_dir: Path):
     return _edit_cell(gds, cell_name, out_dir, "only_contact_removed", edit)
 
 
+def hybrid_node_cut(gds_dir: Path, out_dir: Path, net="BN"):
+    """The hybrid adder with an inner node of its XNOR module cut: the mcons on the li1 over the nfet
+    source/drain of `net` (BN: the weak inverter's pull-down drain) removed, so that device no longer
+    reaches the rest of its net.  Removing cuts adds no shape, so the cut is DRC clean.  Writes every
+    cell's GDS (the hybrid's damaged) and the library GDS into out_dir; returns out_dir."""
+    from ucellaudit.cells import fa16
+    from ucellaudit.cells.placement import sd_box
+
+    cell_name = fa16.FA16_1.name
+    out_dir.mkdir(parents=True, exist_ok=True)
+    library = gdscell.read_layout(gds_dir / f"{T.LIB}.gds")
+    for layout, path in ((library, out_dir / f"{T.LIB}.gds"),
+                         (gdscell.read_layout(gds_dir / f"{cell_name}.gds"), out_dir / f"{cell_name}.gds")):
+        cell = layout.cell(cell_name)
+        li1 = gdscell.region(cell, "li1.drawing")
+        mcon = cell.shapes(layout.find_layer(*T.LAYERS["mcon.drawing"]))
+        cut = 0
+        for x, y, widths, sd_nets, _, stretch in fa16.strip_places(fa16.N_STRIPS, T.NDIFF_BOTTOM):
+            for k, name in enumerate(sd_nets):
+                if name == net:
+                    where = db.DBox(*sd_box(x, y, widths, sd_nets, k, list(stretch))).to_itype(layout.dbu)
+                    strap = li1.interacting(db.Region(where))
+                    for shape in [s for s in mcon.each() if not strap.interacting(db.Region(s.polygon)).is_empty()]:
+                        mcon.erase(shape)
+                        cut += 1
+        assert cut, f"no mcon on the nfet source/drain li1 of {net}"
+        layout.write(str(path))
+    for spec in CELLS:
+        if spec.name != cell_name:
+            (out_dir / f"{spec.name}.gds").write_bytes((gds_dir / f"{spec.name}.gds").read_bytes())
+    return out_dir
+
+
 def liberty_delay_halved(liberty: Path, out: Path, cell_name: str, output: str, related_pin: str,
                          table="cell_rise", row=2, column=3):
     """One delay of a Liberty file halved: `table` of the arc related_pin -> output of `cell_name`,

@@ -4,7 +4,8 @@ The p network mirrors the n network, so nfets and pfets share one gate order and
 poly line:  COUTN A B CIN A B || A B CIN COUTN A B CIN SUMN.  Each strip is an Euler path of its
 devices; series nodes are contacted too (a bare node would put two gates 0.36 um apart, too close
 for a contact beside either).  Gate contacts alternate over the four rows of a raised-pfet cell, one
-row per input net, so that each input runs as one li1 line along its row; output pins are the pfet
+row per input net, so that each input runs as one li1 line along its row (the two end columns in the low
+row: the high rows keep licon.9 from the psdm at the cell's sides); output pins are the pfet
 drains of COUT and SUM, inputs a bar on a routing track through one of their contacts.
 """
 from ..pcells.geometry import box
@@ -26,6 +27,8 @@ NFET_W, PFET_W = 0.42, 0.65
 LOW, MAIN, HIGH, HIGH2 = (T.POLY_CONTACT_LOW_Y, T.POLY_CONTACT_Y, T.POLY_CONTACT_HIGH_Y,
                           T.POLY_CONTACT_HIGH2_Y)
 ROW_OF = {"B": LOW, "A": MAIN, "CIN": HIGH, "COUTN": HIGH2, "SUMN": HIGH2}
+# the end columns (COUTN, SUMN) sit within licon.9 of the psdm the raised implant keeps at the sides
+END_ROW = LOW
 # input pins: a bar on a track through one contact of the net, over its row and the free band next to it
 PIN_SPAN = {LOW: (LOW - T.LICON / 2, T.POLY_CONTACT_Y - T.POLY_PAD_HEIGHT / 2 - T.LI1_SPACE + T.LICON / 2),
             MAIN: (MAIN - T.LICON / 2 - 0.055, MAIN + T.LICON / 2 + T.LI1_SPACE + T.LICON + 0.035),
@@ -49,9 +52,9 @@ def draw_fa(cell):
     gates = [g for x, y, w, sd, gn, st in n_places for g in place_strip(cell, nets, x, y, w, sd, gn, list(st))]
     for x, y, w, sd, gn, st in p_places:
         place_strip(cell, nets, x, y, w, sd, gn, list(st))
-    for net, left, _ in gates:
+    for k, (net, left, _) in enumerate(gates):
         poly(cell, left, n_top, left + T.GATE_L, p_bottom)
-        contact_gate(cell, nets, net, left, n_top, ROW_OF[net])
+        contact_gate(cell, nets, net, left, n_top, END_ROW if k in (0, len(gates) - 1) else ROW_OF[net])
     for places, rail, y_rail in ((n_places, "VGND", 0.0), (p_places, "VPWR", T.ROW_HEIGHT)):
         for x, y, w, sd, _, st in places:
             for k, net in enumerate(sd):
