@@ -1,5 +1,6 @@
-"""Session fixtures: the library rebuilt into a temporary build dir, its cell LEF, and one
-characterization of its logic cells per corner."""
+"""Session fixtures: the library rebuilt into a temporary build dir, its cell LEF, and a fresh
+characterization of the logic cells this session tests, at every corner, run on first use."""
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -7,9 +8,11 @@ import pytest
 from ucellaudit.cells import CELLS
 from ucellaudit.cells.build import build_library
 from ucellaudit.lef.writer import write_lef
-from ucellaudit.liberty.characterize import characterize_library
+from ucellaudit.liberty.characterize import characterize_library, logic_cells
 from ucellaudit.liberty.writer import write_liberty
 from ucellaudit.tech import T
+
+pytest_plugins = ("stages",)
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -25,11 +28,27 @@ def built(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def characterized(built, tmp_path_factory):
-    """One fresh characterization of every logic cell at every corner, shared by the tests:
-    {'timings': {corner: LibraryTiming}, 'liberty': {corner: freshly written Liberty},
-    'run_dir': its run folder}."""
-    run_dir = tmp_path_factory.mktemp("characterize")
-    timings = characterize_library(built[0].parent, run_dir)
-    liberty = {corner: write_liberty(timing, run_dir / "lib") for corner, timing in timings.items()}
-    return {"timings": timings, "liberty": liberty, "run_dir": run_dir}
+def characterized(built, tmp_path_factory, request):
+    """A function: logic cell name -> its fresh characterization at every corner,
+    {'timings': {corner: LibraryTiming of that cell}, 'liberty': {corner: a Liberty holding that
+    cell alone}, 'run_dir': the run folder}.  The first call simulates, in one run sharing the
+    cores, that cell and every other logic cell this session's tests are parametrized with (CI runs
+    the cells in stages, each its own pytest process); a cell outside them is simulated on its call."""
+    root = tmp_path_factory.mktemp("characterize")
+    logic = {spec.name for spec in logic_cells()}
+    done = {}
+
+    def characterize(cell):
+        from stages import cells_under_test        # after pytest has registered the stages plugin
+        if cell not in done:
+            batch = sorted(({cell} | (cells_under_test(request.session) & logic)) - set(done))
+            run_dir = root / batch[0]
+            timings = characterize_library(built[0].parent, run_dir, cells=batch)
+            for name in batch:
+                mine = {corner: dataclasses.replace(t, cells=[c for c in t.cells if c.cell == name])
+                        for corner, t in timings.items()}
+                liberty = {corner: write_liberty(t, run_dir / "lib" / name, cells=[name]) for corner, t in mine.items()}
+                done[name] = {"timings": mine, "liberty": liberty, "run_dir": run_dir}
+        return done[cell]
+
+    return characterize

@@ -86,13 +86,10 @@ def draw_fa16(cell):
                 x0, y0, x1, y1 = sd_box(x, y, w, sd, sd.index(rail), list(st))
                 li1(cell, x0, min(y0, y_rail), x1, max(y1, y_rail))
     pins = {}
-    x, y, w, sd, _, st = p_places[0]
-    for net in P_PINS:
+    for net, places, top in [(net, p_places, PIN_TOP) for net in P_PINS] + [("B", n_places, B_PIN_TOP)]:
+        x, y, w, sd, _, st = next(place for place in places if net in place[3])
         x0, y0, x1, _ = sd_box(x, y, w, sd, sd.index(net), list(st))
-        pins[net] = pin_box(x0, y0, x1, PIN_TOP)
-    x, y, w, sd, _, st = n_places[0]
-    x0, y0, x1, _ = sd_box(x, y, w, sd, sd.index("B"), list(st))
-    pins["B"] = pin_box(x0, y0, x1, B_PIN_TOP)
+        pins[net] = pin_box(x0, y0, x1, top)
     for net, corners in pins.items():
         nets.add(net, "li1", dbox(*corners))
         reserve_access(nets, net, [access_points(*corners)[k] for k in ACCESS_KEPT.get(net, ())])

@@ -74,11 +74,15 @@ def ramp_seconds(slew_ns: float) -> float:
     return slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
-def ramp_source(name: str, node: str, rising: bool, start_s: float, slew_ns: float, volts: float) -> str:
-    """A PWL source: one linear edge starting at start_s with 20-80 % time slew_ns."""
-    v0, v1 = (0.0, volts) if rising else (volts, 0.0)
-    end = start_s + ramp_seconds(slew_ns)
-    return f"V{name} {node} 0 PWL(0 {v0:.3f} {start_s:.6e} {v0:.3f} {end:.6e} {v1:.3f})"
+def edge_source(name: str, node: str, edges, volts: float) -> str:
+    """A PWL source stepping through `edges`, each (start_s, 20-80 % time in ns, rising), in time order."""
+    level = 0.0 if edges[0][2] else volts
+    points = [(0.0, level)]
+    for start, slew_ns, rising in edges:
+        end_level = volts if rising else 0.0
+        points += [(start, level), (start + ramp_seconds(slew_ns), end_level)]
+        level = end_level
+    return f"V{name} {node} 0 PWL({' '.join(f'{t:.6e} {v:.3f}' for t, v in points)})"
 
 
 def delay_meas(name: str, node_in: str, in_rising: bool, node_out: str, out_rising: bool, volts: float) -> str:
@@ -88,13 +92,37 @@ def delay_meas(name: str, node_in: str, in_rising: bool, node_out: str, out_risi
             f"TARG v({node_out}) VAL={half:.4f} {'RISE' if out_rising else 'FALL'}=1")
 
 
-def slew_meas(name: str, node: str, rising: bool, volts: float) -> str:
-    """20 % to 80 % (rising) or 80 % to 20 % (falling) of the supply."""
+def slew_meas(name: str, node: str, rising: bool, volts: float, after_s: float = 0.0) -> str:
+    """20 % to 80 % (rising) or 80 % to 20 % (falling) of the supply, first edge after after_s."""
     lo, hi = SLEW_LOW * volts, SLEW_HIGH * volts
     first, second = (lo, hi) if rising else (hi, lo)
     edge = "RISE" if rising else "FALL"
-    return (f".meas tran {name} TRIG v({node}) VAL={first:.4f} {edge}=1 "
-            f"TARG v({node}) VAL={second:.4f} {edge}=1")
+    td = f" TD={after_s:.6e}" if after_s else ""
+    return (f".meas tran {name} TRIG v({node}) VAL={first:.4f}{td} {edge}=1 "
+            f"TARG v({node}) VAL={second:.4f}{td} {edge}=1")
+
+
+def crossing_meas(name: str, node: str, rising: bool, volts: float, after_s: float) -> str:
+    """Time at which `node` first crosses 50 % of the supply in the direction given, after after_s."""
+    return (f".meas tran {name} WHEN v({node})={volts / 2:.4f} TD={after_s:.6e} "
+            f"{'RISE' if rising else 'FALL'}=1")
+
+
+def charge_meas(name: str, source: str, from_s: float, to_s: float) -> str:
+    """Charge through voltage source `source` (into its + node, through it) from from_s to to_s."""
+    return f".meas tran {name} INTEG i(V{source}) FROM={from_s:.6e} TO={to_s:.6e}"
+
+
+def current_meas(name: str, source: str, at_s: float) -> str:
+    """Current through voltage source `source` at at_s."""
+    return f".meas tran {name} FIND i(V{source}) AT={at_s:.6e}"
+
+
+def save_card(lines) -> str:
+    """A .save of every voltage and current the .meas cards read, so the run keeps no other vector."""
+    wanted = sorted({m for line in lines if line.startswith(".meas")
+                     for m in re.findall(r"\b[vi]\([^)]+\)", line)})
+    return ".save " + " ".join(wanted)
 
 
 def ngspice_version(run_dir: Path) -> str:

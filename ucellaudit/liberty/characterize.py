@@ -1,14 +1,24 @@
-"""NLDM characterization of the logic cells on their Magic-extracted netlists with parasitic C.
+"""NLDM timing, internal power and leakage of the logic cells, on their Magic-extracted netlists with C.
 
-One ngspice run per cell and corner, one thread: every arc x input edge x (input transition,
-output load) point is its own instance of the cell in one deck, driven by its own linear PWL
-ramp, so the models load once.  Thresholds: delay input 50 % to output 50 %; transition
-20-80 % of the supply, and the input ramps are defined by their 20-80 % time as well
-(slew_derate_from_library 1.0).  Input pin capacitance: the charge the ideal ramp source
-delivers over the whole edge divided by the supply, mean of the rising and the falling edge
-(the two agree up to leakage, since a complete edge moves the same charge each way), with
-the output loaded by LOADS_PF[1].  Arcs are sensitized by the first assignment of the other
-inputs (in binary order of the cell's input pins) that makes the output depend on the input.
+Bench.  One instance of the cell per (related pin, side-input state, output load): the other inputs
+sit at the state, every output carries the same load (the table's index_2), and the related pin
+steps through every input transition of the sweep in turn, fastest first, a rising then a falling
+edge each, every edge in its own window long enough for the outputs to settle.  The instances of
+one load class share a deck (one ngspice run, one thread) whose window length and largest time
+step suit that class; decks run side by side on the cores.  Each instance has its own VPWR
+source, so its supply current is its own.  Thresholds: delay from the related pin's 50 % to the
+output's 50 %; transition 20-80 % of the supply; input ramps are linear and given by their 20-80 %
+time (slew_derate_from_library 1.0).
+
+Cells with an input driver (CellSpec.input_driver, the pass-transistor adder): every input is driven
+by that driver's extracted netlist, whose own input takes the ramps; index_1 is the transition
+measured at the cell's pin, and every figure is re-gridded onto index_1 by linear interpolation in
+that transition (clamped below the fastest transition the driver makes).
+
+Tables per (related pin, output, sense) hold the maximum over the side-input states of that sense,
+every state simulated at every grid point.  What each entry means (energies, capacitances, leakage)
+is written in the Liberty header (writer.py); every deck is checked for outputs that have not
+settled within their window and for time steps too coarse for their transitions.
 """
 import itertools
 import time
@@ -22,46 +32,102 @@ from ..cells import CELLS, by_name
 from ..drivers import ngspice
 from ..drivers._process import cores
 from ..errors import AuditError
+from ..netlists import device_lines
 from ..tech import T
 from . import bench
 from .boolean import parse
 
-# Characterization settings (not template numbers): the 7 x 7 table indices, input transition
-# 20-80 % in ns and output load in pF.  Chosen from a 17 x 17 sweep of uca12t_inv_1 at both
-# corners: no 5 x 5 grid keeps bilinear interpolation within the re-simulation tolerance
-# (5 % or 2 ps; the best reached 1.5 times it), these 7 x 7 points do (0.90 of it at worst,
-# re-simulated at the centre of every grid square, both corners and input edges).
+# Characterization settings (not template numbers).  The 7 x 7 grid, input transition 20-80 % in ns
+# and output load in pF, was chosen from a 17 x 17 sweep of uca12t_inv_1 at both corners: no 5 x 5
+# grid keeps bilinear interpolation within the re-simulation tolerance (5 % or 2 ps), these 7 x 7
+# points do.
 SLEWS_NS = (0.01, 0.035, 0.09, 0.23, 0.43, 0.8, 1.5)                   # index_1
 LOADS_PF = (0.0005, 0.0009, 0.0021, 0.005, 0.009, 0.021, 0.05)         # index_2
-EDGE_START_S = 0.1e-9          # every input edge starts here
-SETTLE_S = 10e-9               # simulated time after the slowest ramp ends
-TRAN_STEP_S = 1e-12            # .tran print step
-TRAN_MAX_STEP_S = 2e-12        # .tran largest internal step (within 0.12 ps of a 0.5 ps step)
+EDGE_START_S = 0.1e-9          # the first input edge starts here
+
+
+@dataclass(frozen=True)
+class LoadClass:
+    """Loads up to `max_pf` share a deck: each edge window lasts the ramp plus `settle_s`, and the
+    time step never exceeds `max_step_s`."""
+    max_pf: float
+    settle_s: float
+    max_step_s: float
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """How a cell is swept: its input ramps (20-80 % ns: index_1, or its input driver's ramps), its
+    loads (index_2; the last is max_capacitance) and its load classes (one deck each per corner)."""
+    ramps: tuple
+    loads: tuple
+    classes: tuple
+
+
+# The small cells (inverter, buffer) in one deck: finest step, longest window.
+SWEEP = Sweep(SLEWS_NS, LOADS_PF, (LoadClass(0.05, 4.2e-9, 2.5e-12),))
+# Larger cells in decks per load class, tuned to their extracted netlists' transitions (steps) and
+# settling (windows) at both corners, with some margin; the checks below guard every deck.  The
+# hybrid adder: its outputs are its inputs' load (see the pin capacitance), so they stop at 10 fF,
+# and its pass-transistor outputs settle slowly; uca12t_buf_2 makes nearly the same pin edge for
+# any ramp up to 0.23 ns, so its ramps skip 0.035, 0.09 and 0.23.
+SWEEPS = {
+    f"{T.LIB}_fa_1": Sweep(SLEWS_NS, LOADS_PF, (LoadClass(0.0025, 1.05e-9, 5e-12), LoadClass(0.012, 1.75e-9, 8e-12),
+                                                 LoadClass(0.05, 5.8e-9, 20e-12))),
+    f"{T.LIB}_fa16_1": Sweep((0.01, 0.43, 0.8, 1.5), (0.0005, 0.001, 0.002, 0.0035, 0.006, 0.01),
+                             (LoadClass(0.001, 3.0e-9, 5e-12), LoadClass(0.0035, 3.5e-9, 6e-12),
+                              LoadClass(0.01, 5.0e-9, 8e-12))),
+}
+DRIVEN_SLEWS = 5               # index_1 points of a cell with an input driver, geometric over the pin's range
+CAP_SLEW = 1                   # input capacitance of cells without a driver: the edge of SLEWS_NS[1] ...
+CAP_LOAD = 1                   # ... with the outputs at LOADS_PF[1]
+SETTLED_TRANSITIONS = 5        # a window runs on for at least 5 output transitions past the output's 50 %
+# A 20-80 % time read off time points h apart errs by about STEP_ERROR x h^2 / transition (measured
+# on uca12t_inv_1 against 0.25 ps steps); a deck's step must keep that within 1 % or 0.5 ps, what
+# the comparison of two Liberty files treats as equal (reader.py).
+STEP_ERROR = 0.5
+STEP_TOLERANCE = (0.01, 0.5e-12)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 @dataclass(frozen=True)
 class Arc:
-    """A combinational arc, sensitized by holding the other inputs at `side`."""
+    """A timing group: related_pin -> output with one sense, and the side-input states of that sense."""
     related_pin: str
     output: str
-    sense: str                   # positive_unate, negative_unate, non_unate
-    side: tuple                  # ((pin, 0 or 1), ...)
-    follows_input: bool          # under `side`, the output edge has the input edge's direction
+    sense: str                   # positive_unate (the output follows the input) or negative_unate
+    sides: tuple                 # (((pin, 0 or 1), ...), ...)
 
 
 @dataclass
 class ArcTables:
     arc: Arc
-    tables: dict                 # cell_rise, ... -> len(SLEWS_NS) x len(LOADS_PF) array, ns
+    tables: dict                 # cell_rise, ... -> len(slews) x len(loads) array, ns
+
+
+@dataclass
+class PowerTables:
+    related_pin: str
+    output: str
+    tables: dict                 # rise_power, fall_power -> len(slews) x len(loads) array, pJ
 
 
 @dataclass
 class CellTiming:
     cell: str
-    capacitance: dict            # input pin -> pF
-    arcs: list
-    seconds: float              # wall time of the ngspice run
+    slews: tuple                 # index_1, ns
+    loads: tuple                 # index_2, pF
+    capacitance: dict            # input pin -> {'capacitance', 'rise_capacitance', 'fall_capacitance'} pF
+    arcs: list                   # ArcTables
+    powers: list                 # PowerTables
+    leakage: dict                # `when` -> nW, one per input state
+    driver: str = ""             # the input driver the tables assume, if any
+    seconds: float = 0.0         # wall time of its ngspice runs, summed
+
+    @property
+    def cell_leakage(self) -> float:
+        return float(np.mean(list(self.leakage.values())))
 
 
 @dataclass
@@ -70,8 +136,6 @@ class LibraryTiming:
     corner: bench.Corner
     cells: list
     ngspice_version: str
-    slews: tuple = SLEWS_NS
-    loads: tuple = LOADS_PF
     seconds: dict = field(default_factory=dict)
 
 
@@ -79,112 +143,375 @@ def logic_cells():
     return [spec for spec in CELLS if spec.functions]
 
 
-def arcs_of(spec) -> list[Arc]:
-    """Every (input -> output) arc of a cell's functions, with its unateness from the function."""
+def sweep_of(cell: str) -> Sweep:
+    return SWEEPS.get(cell, SWEEP)
+
+
+def _functions(spec) -> dict:
     inputs = spec.pins_of("INPUT")
-    arcs = []
+    out = {}
     for output, text in spec.functions.items():
         expr = parse(text, f"{spec.name}/{output}")
         unknown = expr.variables() - set(inputs)
         if unknown:
             raise AuditError(f"{spec.name}: function of {output} names non-input pins {sorted(unknown)}")
-        for pin in [p for p in inputs if p in expr.variables()]:
-            others = [p for p in inputs if p != pin]
-            senses = []
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                values = dict(zip(others, bits))
+        out[output] = expr
+    return out
+
+
+def side_states(spec) -> dict:
+    """{input pin: [(side, {output: follows})]}: the states of the other inputs (in binary order of the
+    cell's input pins) under which the pin moves at least one output, and whether each output moved
+    follows the pin (True) or opposes it (False)."""
+    inputs = spec.pins_of("INPUT")
+    functions = _functions(spec)
+    out = {}
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        states = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            values = dict(zip(others, bits))
+            moved = {}
+            for output, expr in functions.items():
                 low, high = expr.evaluate({**values, pin: 0}), expr.evaluate({**values, pin: 1})
                 if low != high:
-                    senses.append((tuple(zip(others, bits)), high == 1))
-            if not senses:
-                continue
-            kinds = {follows for _, follows in senses}
-            sense = "non_unate" if len(kinds) == 2 else ("positive_unate" if kinds == {True} else "negative_unate")
-            arcs.append(Arc(pin, output, sense, *senses[0]))
+                    moved[output] = high == 1
+            if moved:
+                states.append((tuple(zip(others, bits)), moved))
+        out[pin] = states
+    return out
+
+
+def arcs_of(spec) -> list[Arc]:
+    """Every timing group of a cell: per output, per related pin, positive_unate then negative_unate."""
+    states = side_states(spec)
+    arcs = []
+    for output in spec.functions:
+        for pin in spec.pins_of("INPUT"):
+            for sense, follows in (("positive_unate", True), ("negative_unate", False)):
+                sides = tuple(side for side, moved in states[pin] if moved.get(output) is follows)
+                if sides:
+                    arcs.append(Arc(pin, output, sense, sides))
     return arcs
 
 
-def _tstop() -> float:
-    return EDGE_START_S + bench.ramp_seconds(max(SLEWS_NS)) + SETTLE_S
+def input_states(spec) -> list[dict]:
+    """All input assignments, the first input pin most significant."""
+    inputs = spec.pins_of("INPUT")
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def characterization_deck(netlist: bench.CellNetlist, spec, corner: bench.Corner) -> tuple[str, list]:
-    """The one deck of a cell at a corner, and its arcs."""
-    vdd = corner.volts
-    arcs = arcs_of(spec)
-    lines = bench.deck_head(f"{spec.name} NLDM characterization", corner, [netlist])
-    for a, arc in enumerate(arcs):
-        side = {p: ("vpwr" if v else "0") for p, v in arc.side}
-        for edge, rising in (("r", True), ("f", False)):
-            out_rising = rising == arc.follows_input
-            for i, slew in enumerate(SLEWS_NS):
-                for j, load in enumerate(LOADS_PF):
-                    key = f"a{a}{edge}{i}x{j}"
-                    node_in, node_out = f"in{key}", f"out{key}"
-                    lines.append(bench.instance(key, netlist, {**side, arc.related_pin: node_in,
-                                                               arc.output: node_out}))
-                    lines.append(bench.ramp_source(key, node_in, rising, EDGE_START_S, slew, vdd))
-                    lines.append(f"C{key} {node_out} 0 {load:g}p")
-                    lines.append(bench.delay_meas(f"d{key}", node_in, rising, node_out, out_rising, vdd))
-                    lines.append(bench.slew_meas(f"t{key}", node_out, out_rising, vdd))
-    for pin in spec.pins_of("INPUT"):
-        arc = next((x for x in arcs if x.related_pin == pin), None)
-        side = {p: ("vpwr" if v else "0") for p, v in (arc.side if arc else ())}
-        outputs = {o: f"cap{pin}_{o}" for o in spec.pins_of("OUTPUT")}
-        for edge, rising in (("r", True), ("f", False)):
-            key = f"cap{pin}{edge}"
-            nets = {**side, **{o: f"{n}{edge}" for o, n in outputs.items()}, pin: f"in{key}"}
-            lines.append(bench.instance(key, netlist, nets))
-            lines.append(bench.ramp_source(key, f"in{key}", rising, EDGE_START_S, SLEWS_NS[1], vdd))
-            lines += [f"C{key}{o} {n}{edge} 0 {LOADS_PF[1]:g}p" for o, n in outputs.items()]
-            lines.append(f".meas tran q{key} INTEG i(V{key}) FROM={EDGE_START_S:.6e} TO={_tstop():.6e}")
-    lines += [f".tran {TRAN_STEP_S:g} {_tstop():.6e} 0 {TRAN_MAX_STEP_S:g}", ".end", ""]
-    return "\n".join(lines), arcs
+def when(state: dict) -> str:
+    """Liberty `when` of an input state, e.g. '!A&B&CIN'."""
+    return "&".join(pin if v else f"!{pin}" for pin, v in state.items())
 
 
-def characterize_cell(netlist: bench.CellNetlist, corner: bench.Corner, run_dir: Path) -> CellTiming:
-    """Run the cell's deck at one corner and fold the measurements into tables."""
-    spec = by_name(netlist.cell)
-    deck, arcs = characterization_deck(netlist, spec, corner)
+@dataclass(frozen=True)
+class Stimulus:
+    """One instance of the cell: `pin` swept with the other inputs at `side`, every output at loads[load]."""
+    pin: str
+    side: tuple
+    moved: tuple                 # ((output, follows), ...)
+    load: int
+
+    @property
+    def key(self):
+        return f"{self.pin}{''.join(str(v) for _, v in self.side)}l{self.load}".lower()
+
+
+@dataclass(frozen=True)
+class Edge:
+    ramp: int                    # index into the sweep's ramps
+    rising: bool
+    start_s: float
+    end_s: float
+
+    @property
+    def tag(self):
+        return f"{'r' if self.rising else 'f'}{self.ramp}"
+
+
+def edges_of(ramps, load_class: LoadClass) -> list[Edge]:
+    """The input edges every instance of a deck makes: per ramp, fastest first, a rise then a fall."""
+    edges, t = [], EDGE_START_S
+    for i, slew in enumerate(ramps):
+        for rising in (True, False):
+            end = t + bench.ramp_seconds(slew) + load_class.settle_s
+            edges.append(Edge(i, rising, t, end))
+            t = end
+    return edges
+
+
+@dataclass(frozen=True)
+class Deck:
+    """One ngspice run: a cell at a corner, the stimuli of one load class (and the leakage states)."""
+    spec: object
+    corner: bench.Corner
+    load_class: LoadClass
+    stimuli: tuple
+    leakage: bool
+
+    @property
+    def sweep(self) -> Sweep:
+        return sweep_of(self.spec.name)
+
+    @property
+    def edges(self) -> list[Edge]:
+        return edges_of(self.sweep.ramps, self.load_class)
+
+    @property
+    def name(self) -> str:
+        return f"loads_to_{self.load_class.max_pf:g}pF"
+
+
+def decks_of(spec, corner: bench.Corner) -> list[Deck]:
+    """The decks of a cell at a corner, one per load class; the first also holds the leakage states."""
+    sweep = sweep_of(spec.name)
+    states = side_states(spec)
+    stimuli = [Stimulus(pin, side, tuple(moved.items()), j) for j in range(len(sweep.loads))
+               for pin in spec.pins_of("INPUT") for side, moved in states[pin]]
+    decks, low = [], 0.0
+    for load_class in sweep.classes:
+        mine = tuple(s for s in stimuli if low < sweep.loads[s.load] <= load_class.max_pf)
+        if mine:
+            decks.append(Deck(spec, corner, load_class, mine, leakage=not decks))
+        low = load_class.max_pf
+    if sweep.loads[-1] > low:
+        raise AuditError(f"{spec.name}: load {sweep.loads[-1]} pF lies beyond its last load class ({low} pF)")
+    return decks
+
+
+def deck_text(deck: Deck, netlists: dict) -> str:
+    """The deck: the stimuli with their ramps (or driver), loads and measurements, and the leakage states."""
+    spec, vdd, sweep, edges = deck.spec, deck.corner.volts, deck.sweep, deck.edges
+    driver = spec.input_driver
+    cell = netlists[spec.name]
+    used = [cell] + ([netlists[driver]] if driver else [])
+    lines = bench.deck_head(f"{spec.name} characterization, loads to {deck.load_class.max_pf:g} pF", deck.corner, used)
+    ramps = [(e.start_s, sweep.ramps[e.ramp], e.rising) for e in edges]
+    for s in deck.stimuli:
+        k = s.key
+        pin_node = f"pin{k}"
+        nets = {p: ("vpwr" if v else "0") for p, v in s.side}
+        nets.update({s.pin: pin_node, "VPWR": f"p{k}"})
+        nets.update({o: f"{o.lower()}{k}" for o in spec.functions})
+        lines.append(bench.instance(k, cell, nets))
+        lines.append(f"Vp{k} p{k} 0 DC {vdd:.3f}")
+        lines += [f"C{o.lower()}{k} {o.lower()}{k} 0 {sweep.loads[s.load]:g}p" for o in spec.functions]
+        if driver:
+            lines.append(bench.instance(f"d{k}", netlists[driver], {"A": f"in{k}", "X": f"d{k}"}))
+            lines.append(f"Vs{k} d{k} {pin_node} DC 0")
+            lines.append(bench.edge_source(k, f"in{k}", ramps, vdd))
+            charge_source = f"s{k}"
+        else:
+            lines.append(bench.edge_source(k, pin_node, ramps, vdd))
+            charge_source = k
+        for e in edges:
+            m = f"{k}{e.tag}"
+            lines.append(bench.crossing_meas(f"x{m}", pin_node, e.rising, vdd, e.start_s))
+            if driver:
+                lines.append(bench.slew_meas(f"tp{m}", pin_node, e.rising, vdd, e.start_s))
+            for output, follows in s.moved:
+                out_node, out_rising = f"{output.lower()}{k}", e.rising == follows
+                lines.append(bench.crossing_meas(f"x{output.lower()}{m}", out_node, out_rising, vdd, e.start_s))
+                lines.append(bench.slew_meas(f"t{output.lower()}{m}", out_node, out_rising, vdd, e.start_s))
+            lines.append(bench.charge_meas(f"e{m}", f"p{k}", e.start_s, e.end_s))
+            lines.append(bench.charge_meas(f"q{m}", charge_source, e.start_s, e.end_s))
+    if deck.leakage:
+        for state in input_states(spec):
+            k = "lk" + "".join(str(v) for v in state.values())
+            nets = {p: ("vpwr" if v else "0") for p, v in state.items()}
+            nets.update({"VPWR": f"p{k}"})
+            nets.update({o: f"{o.lower()}{k}" for o in spec.functions})
+            lines += [bench.instance(k, cell, nets), f"Vp{k} p{k} 0 DC {vdd:.3f}",
+                      bench.current_meas(k, f"p{k}", EDGE_START_S)]
+    step = deck.load_class.max_step_s
+    lines += [bench.save_card(lines), f".tran {step:g} {edges[-1].end_s:.6e} 0 {step:g}", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class DeckResult:
+    deck: Deck
+    meas: dict
+    seconds: float               # wall time of its ngspice run
+
+
+def run_deck(deck: Deck, netlists: dict, run_dir: Path) -> DeckResult:
     start = time.monotonic()
-    meas = ngspice.simulate(deck, run_dir)
-    seconds = time.monotonic() - start
-    shape = (len(SLEWS_NS), len(LOADS_PF))
-    result = []
-    for a, arc in enumerate(arcs):
+    meas = ngspice.simulate(deck_text(deck, netlists), run_dir)
+    return DeckResult(deck, meas, time.monotonic() - start)
+
+
+def check_edge(where: str, edge: Edge, step: float, cross: float, transition: float):
+    """The output settled inside its window, and the time step resolves its transition."""
+    if cross + SETTLED_TRANSITIONS * transition > edge.end_s:
+        raise AuditError(f"{where}: the output has not settled by the end of its window "
+                         f"({edge.end_s * 1e9:.3f} ns); lengthen the settle time of its load class")
+    relative, floor = STEP_TOLERANCE
+    if STEP_ERROR * step * step / transition > max(relative * transition, floor):
+        raise AuditError(f"{where}: a {step * 1e12:g} ps time step is too coarse for its "
+                         f"{transition * 1e12:.2f} ps transition")
+
+
+def event_figures(result: DeckResult) -> dict:
+    """{(pin, side, input rising, load index): {quantity: array over the sweep's ramps}} of one deck.
+
+    Quantities: delay_<out> and transition_<out> (ns); energy (pJ: the VPWR energy less C_load Vdd^2
+    for each output that rises); charge (pC into the pin); pin_transition (ns, input-driver cells)."""
+    deck, meas = result.deck, result.meas
+    vdd, sweep = deck.corner.volts, deck.sweep
+    out = {}
+    for s in deck.stimuli:
+        load = sweep.loads[s.load]
+        for rising in (True, False):
+            figures = {q: np.zeros(len(sweep.ramps)) for q in ("energy", "charge", "pin_transition")}
+            for output, _ in s.moved:
+                figures[f"delay_{output}"] = np.zeros(len(sweep.ramps))
+                figures[f"transition_{output}"] = np.zeros(len(sweep.ramps))
+            for e in [e for e in deck.edges if e.rising == rising]:
+                m = f"{s.key}{e.tag}"
+                energy = -vdd * meas[f"e{m}"]
+                for output, follows in s.moved:
+                    o = output.lower()
+                    cross, transition = meas[f"x{o}{m}"], meas[f"t{o}{m}"]
+                    check_edge(f"{deck.spec.name} {deck.corner.name} {s.pin} {dict(s.side)} {e.tag} "
+                                f"load {load:g} pF {output}", e, deck.load_class.max_step_s, cross, transition)
+                    figures[f"delay_{output}"][e.ramp] = (cross - meas[f"x{m}"]) * 1e9
+                    figures[f"transition_{output}"][e.ramp] = transition * 1e9
+                    if rising == follows:
+                        energy -= load * 1e-12 * vdd * vdd
+                figures["energy"][e.ramp] = energy * 1e12
+                figures["charge"][e.ramp] = meas[f"q{m}"] * 1e12
+                if deck.spec.input_driver:
+                    figures["pin_transition"][e.ramp] = meas[f"tp{m}"] * 1e9
+            out[(s.pin, s.side, rising, s.load)] = figures
+    return out
+
+
+def driven_slews(events: dict) -> tuple:
+    """index_1 of an input-driver cell: DRIVEN_SLEWS points, geometric, from the fastest pin transition
+    of any event to the slowest transition that every event reaches (rounded to 0.01 ps)."""
+    fastest = min(f["pin_transition"].min() for f in events.values())
+    slowest = min(f["pin_transition"].max() for f in events.values())
+    if slowest <= fastest * 1.05:
+        raise AuditError(f"the input driver's transitions span only {fastest:.5f}-{slowest:.5f} ns")
+    return tuple(round(float(x), 5) for x in np.geomspace(fastest, slowest, DRIVEN_SLEWS))
+
+
+def regrid(pin_transitions: np.ndarray, values: np.ndarray, slews) -> np.ndarray:
+    """Values at the pin transitions `slews`: linear in the pin transition between the driver's ramps,
+    held at the fastest transition's value below it; ramps whose transition does not grow past the
+    previous one's (the driver's saturated fast end) are dropped."""
+    first = int(np.argmin(pin_transitions))
+    xs, ys = [pin_transitions[first]], [values[first]]
+    for x, y in zip(pin_transitions[first + 1:], values[first + 1:]):
+        if x > xs[-1]:
+            xs.append(x)
+            ys.append(y)
+    if slews[-1] > xs[-1] + 0.5e-5:
+        raise AuditError(f"index_1 {slews[-1]} ns lies beyond the slowest pin transition {xs[-1]:.5f} ns")
+    return np.interp(slews, xs, ys)
+
+
+def fold(spec, corner: bench.Corner, results: list) -> CellTiming:
+    """Tables, capacitances and leakage of one cell at one corner from its decks' measurements."""
+    events = {}
+    for result in results:
+        events.update(event_figures(result))
+    sweep, driver = sweep_of(spec.name), spec.input_driver
+    if driver:
+        slews = driven_slews(events)
+        for figures in events.values():
+            for q in [q for q in figures if q not in ("pin_transition", "charge")]:
+                figures[q] = regrid(figures["pin_transition"], figures[q], slews)
+    else:
+        slews = sweep.ramps
+    shape = (len(slews), len(sweep.loads))
+
+    def worst(pin, sides, rising, quantity):
+        """The maximum over `sides` of a quantity, as a table."""
+        table = np.full(shape, -np.inf)
+        for side in sides:
+            for j in range(shape[1]):
+                table[:, j] = np.maximum(table[:, j], events[(pin, side, rising, j)][quantity])
+        return table
+
+    arcs = []
+    for arc in arcs_of(spec):
         tables = {}
-        for edge, rising in (("r", True), ("f", False)):
-            out = "rise" if rising == arc.follows_input else "fall"
-            delay, slew = np.zeros(shape), np.zeros(shape)
-            for i, j in np.ndindex(shape):
-                delay[i, j] = meas[f"da{a}{edge}{i}x{j}"] * 1e9
-                slew[i, j] = meas[f"ta{a}{edge}{i}x{j}"] * 1e9
-            tables[f"cell_{out}"], tables[f"{out}_transition"] = delay, slew
-        result.append(ArcTables(arc, {k: tables[k] for k in TABLES}))
-    capacitance = {pin: sum(abs(meas[f"qcap{pin}{edge}".lower()]) for edge in "rf") / 2 / corner.volts * 1e12
-                   for pin in spec.pins_of("INPUT")}
-    return CellTiming(netlist.cell, capacitance, result, seconds)
+        for in_rising in (True, False):
+            out = "rise" if in_rising == (arc.sense == "positive_unate") else "fall"
+            tables[f"cell_{out}"] = worst(arc.related_pin, arc.sides, in_rising, f"delay_{arc.output}")
+            tables[f"{out}_transition"] = worst(arc.related_pin, arc.sides, in_rising, f"transition_{arc.output}")
+        arcs.append(ArcTables(arc, {k: tables[k] for k in TABLES}))
+    states = side_states(spec)
+    powers = []
+    for output in spec.functions:
+        for pin in spec.pins_of("INPUT"):
+            moving = [(side, moved[output]) for side, moved in states[pin] if output in moved]
+            if moving:
+                tables = {kind: np.maximum.reduce([worst(pin, [side], out_rising == follows, "energy")
+                                                   for side, follows in moving])
+                          for out_rising, kind in ((True, "rise_power"), (False, "fall_power"))}
+                powers.append(PowerTables(pin, output, tables))
+    capacitance = {}
+    for pin in spec.pins_of("INPUT"):
+        if driver:
+            # the largest charge over the side states and the driver's ramps, outputs at max_capacitance
+            last = len(sweep.loads) - 1
+            charge = {rising: max(np.abs(events[(pin, side, rising, last)]["charge"]).max()
+                                  for side, _ in states[pin]) for rising in (True, False)}
+        else:
+            side = states[pin][0][0]
+            charge = {rising: abs(events[(pin, side, rising, CAP_LOAD)]["charge"][CAP_SLEW])
+                      for rising in (True, False)}
+        rise, fall = charge[True] / corner.volts, charge[False] / corner.volts
+        capacitance[pin] = {"capacitance": max(rise, fall) if driver else (rise + fall) / 2,
+                            "rise_capacitance": rise, "fall_capacitance": fall}
+    meas = next(r.meas for r in results if r.deck.leakage)
+    leakage = {when(state): -corner.volts * meas["lk" + "".join(str(v) for v in state.values())] * 1e9
+               for state in input_states(spec)}
+    return CellTiming(spec.name, tuple(slews), sweep.loads, capacitance, arcs, powers, leakage, driver,
+                      sum(r.seconds for r in results))
 
 
 def characterize_library(gds_dir: Path, run_dir: Path, corners=None, cells=None) -> dict:
     """Characterize the logic cells (or `cells`) at `corners` (default all of T.CORNERS).
 
-    Extracts each cell once into <run_dir>/<cell>/, then runs one ngspice job per cell and
-    corner in <run_dir>/<cell>/<corner>/, as many at a time as there are cores.
-    Returns {corner name: LibraryTiming}.
+    Extracts each cell (and each input driver) once into <run_dir>/<cell>/, then runs its decks,
+    one per load class and corner, in <run_dir>/<cell>/<corner>/<class>/, as many at a time as there
+    are cores, longest first.  Returns {corner name: LibraryTiming}.
     """
     run_dir = Path(run_dir).resolve()
     corners = [bench.Corner.of(c) for c in (corners or T.CORNERS)]
     specs = [by_name(c) for c in cells] if cells else logic_cells()
-    netlists = [bench.extract_cell(s.name, gds_dir, run_dir / s.name) for s in specs]
+    needed = {s.name for s in specs} | {s.input_driver for s in specs if s.input_driver}
+    netlists = {name: bench.extract_cell(name, gds_dir, run_dir / name) for name in sorted(needed)}
+    return characterize(specs, netlists, corners, run_dir)
+
+
+def characterize(specs, netlists: dict, corners, run_dir: Path) -> dict:
+    """Run the decks of `specs` at `corners` on `netlists` ({cell: CellNetlist}, drivers included)."""
     version = bench.ngspice_version(run_dir)
-    jobs = [(n, c) for c in corners for n in netlists]
-    with ThreadPoolExecutor(max_workers=min(len(jobs), cores())) as pool:
-        futures = [pool.submit(characterize_cell, n, c, run_dir / n.cell / c.name) for n, c in jobs]
-        timings = [f.result() for f in futures]
+    jobs = [(spec, corner, deck) for corner in corners for spec in specs for deck in decks_of(spec, corner)]
+    order = sorted(range(len(jobs)), key=lambda n: -_cost(jobs[n][2], netlists))
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), cores()))) as pool:
+        futures = {n: pool.submit(run_deck, jobs[n][2], netlists, run_dir / jobs[n][0].name / jobs[n][1].name
+                                  / jobs[n][2].name) for n in order}
+        results = [futures[n].result() for n in range(len(jobs))]
     out = {}
     for corner in corners:
-        cells_here = [t for (n, c), t in zip(jobs, timings) if c == corner]
-        out[corner.name] = LibraryTiming(corner, cells_here, version,
-                                         seconds={t.cell: t.seconds for t in cells_here})
+        timings = []
+        for spec in specs:
+            mine = [r for (s, c, _), r in zip(jobs, results) if s is spec and c == corner]
+            timings.append(fold(spec, corner, mine))
+        out[corner.name] = LibraryTiming(corner, timings, version, seconds={t.cell: t.seconds for t in timings})
     return out
+
+
+def _cost(deck: Deck, netlists: dict) -> float:
+    """A rough ngspice cost of a deck, to start the longest first: devices x time steps."""
+    cells = [deck.spec.name] + ([deck.spec.input_driver] if deck.spec.input_driver else [])
+    devices = sum(len(device_lines(netlists[c].path)) for c in cells)
+    return len(deck.stimuli) * devices * deck.edges[-1].end_s / deck.load_class.max_step_s

@@ -1,4 +1,5 @@
 """Read a Liberty file (liberty-parser) into simple objects, and compare two of them figure by figure."""
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,9 +10,13 @@ from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from ..errors import AuditError
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KINDS = ("rise_power", "fall_power")
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
 REL_TOL = 0.01                 # compare(): 1 % ...
 ABS_TOL_NS = 0.0005            # ... or 0.5 ps for times, whichever is larger
 ABS_TOL_PF = 0.00001           # ... or 0.01 fF for capacitances and loads
+ABS_TOL_PJ = 0.00001           # ... or 0.01 fJ for internal energies
+ABS_TOL_NW = 0.0001            # ... or 0.1 pW for leakage powers
 
 
 @dataclass
@@ -42,18 +47,32 @@ class Timing:
 
 
 @dataclass
+class InternalPower:
+    related_pin: str
+    tables: dict                 # rise_power, fall_power -> Table (pJ)
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
-    capacitance: float | None = None
+    capacitances: dict = field(default_factory=dict)   # capacitance, rise_capacitance, ... -> pF
     function: str | None = None
     timings: list = field(default_factory=list)
+    internal_powers: list = field(default_factory=list)
 
-    def timing(self, related_pin: str) -> Timing:
-        for t in self.timings:
-            if t.related_pin == related_pin:
-                return t
-        raise KeyError(f"{self.name}: no timing from {related_pin}")
+    @property
+    def capacitance(self) -> float | None:
+        return self.capacitances.get("capacitance")
+
+    def timing(self, related_pin: str, sense: str | None = None) -> Timing:
+        """The timing group from related_pin with `sense`; without a sense, the only group from it."""
+        found = [t for t in self.timings if t.related_pin == related_pin and sense in (None, t.sense)]
+        if len(found) != 1:
+            what = "no" if not found else f"{len(found)}"
+            raise KeyError(f"{self.name}: {what} timing group(s) from {related_pin}"
+                           + (f" with sense {sense}" if sense else ""))
+        return found[0]
 
 
 @dataclass
@@ -62,6 +81,8 @@ class Cell:
     area: float
     pg_pins: dict                # name -> pg_type
     pins: dict                   # name -> Pin
+    leakage: float | None = None                       # cell_leakage_power, leakage_power_unit
+    state_leakage: dict = field(default_factory=dict)  # `when` -> leakage_power value
 
 
 @dataclass
@@ -71,6 +92,7 @@ class Library:
     nom_voltage: float
     nom_temperature: float
     cells: dict                  # name -> Cell
+    units: dict = field(default_factory=dict)          # time_unit, leakage_power_unit, ... -> text
 
 
 def _text(value) -> str:
@@ -82,6 +104,11 @@ def _number(group, key, where):
     if value is None:
         raise ValueError(f"{where}: no {key}")
     return float(_text(value))
+
+
+def _optional_number(group, key):
+    value = group.get(key)
+    return float(_text(value)) if value is not None else None
 
 
 def _numbers(group, key, where) -> np.ndarray:
@@ -113,39 +140,64 @@ def _table(group, templates, where) -> Table:
     return Table(index_1, index_2, values)
 
 
+def _tables(group, kinds, templates, where) -> dict:
+    return {k.group_name: _table(k, templates, f"{where} {k.group_name}") for k in group.groups if k.group_name in kinds}
+
+
+def _related(group, where) -> str:
+    related = group.get("related_pin")
+    if related is None:
+        raise ValueError(f"{where}: {group.group_name} without related_pin")
+    return _text(related)
+
+
+def _pin(p, templates, cell) -> Pin:
+    name = _text(p.args[0])
+    where = f"cell {cell} pin {name}"
+    direction = p.get("direction")
+    if direction is None:
+        raise ValueError(f"{where}: no direction")
+    function = p.get("function")
+    timings = []
+    for t in p.get_groups("timing"):
+        related = _related(t, where)
+        timings.append(Timing(related, _text(t.get("timing_sense", "")),
+                              _tables(t, TABLE_KINDS, templates, f"{where} timing from {related}")))
+    powers = []
+    for g in p.get_groups("internal_power"):
+        related = _related(g, where)
+        powers.append(InternalPower(related, _tables(g, POWER_KINDS, templates, f"{where} internal_power from {related}")))
+    capacitances = {k: v for k in CAPACITANCES if (v := _optional_number(p, k)) is not None}
+    return Pin(name, _text(direction), capacitances, _text(function) if function is not None else None,
+               timings, powers)
+
+
+def _cell(g, templates) -> Cell:
+    name = _text(g.args[0])
+    pins = {_text(p.args[0]): _pin(p, templates, name) for p in g.get_groups("pin")}
+    pg = {_text(p.args[0]): _text(p.get("pg_type", "")) for p in g.get_groups("pg_pin")}
+    states = {}
+    for leak in g.get_groups("leakage_power"):
+        when = _text(leak.get("when", ""))
+        if when in states:
+            raise ValueError(f"cell {name}: two leakage_power groups when {when!r}")
+        states[when] = _number(leak, "value", f"cell {name} leakage_power when {when!r}")
+    return Cell(name, _number(g, "area", f"cell {name}"), pg, pins, _optional_number(g, "cell_leakage_power"), states)
+
+
 def _library(top, path) -> Library:
     if top.group_name != "library":
         raise ValueError(f"top group is {top.group_name}, not library")
     templates = {}
-    for t in top.get_groups("lu_table_template"):
-        name = _text(t.args[0])
-        templates[name] = {k: _numbers(t, k, f"lu_table_template {name}") for k in ("index_1", "index_2") if k in t}
-    cells = {}
-    for g in top.get_groups("cell"):
-        name = _text(g.args[0])
-        pins = {}
-        for p in g.get_groups("pin"):
-            pname, where = _text(p.args[0]), f"cell {name} pin {_text(p.args[0])}"
-            direction = p.get("direction")
-            if direction is None:
-                raise ValueError(f"{where}: no direction")
-            cap = p.get("capacitance")
-            function = p.get("function")
-            timings = []
-            for t in p.get_groups("timing"):
-                related = t.get("related_pin")
-                if related is None:
-                    raise ValueError(f"{where}: timing without related_pin")
-                tw = f"{where} timing from {_text(related)}"
-                tables = {k.group_name: _table(k, templates, f"{tw} {k.group_name}")
-                          for k in t.groups if k.group_name in TABLE_KINDS}
-                timings.append(Timing(_text(related), _text(t.get("timing_sense", "")), tables))
-            pins[pname] = Pin(pname, _text(direction), float(_text(cap)) if cap is not None else None,
-                              _text(function) if function is not None else None, timings)
-        pg = {_text(p.args[0]): _text(p.get("pg_type", "")) for p in g.get_groups("pg_pin")}
-        cells[name] = Cell(name, _number(g, "area", f"cell {name}"), pg, pins)
+    for kind in ("lu_table_template", "power_lut_template"):
+        for t in top.get_groups(kind):
+            name = _text(t.args[0])
+            templates[name] = {k: _numbers(t, k, f"{kind} {name}") for k in ("index_1", "index_2") if k in t}
+    cells = {c.name: c for c in (_cell(g, templates) for g in top.get_groups("cell"))}
+    units = {k: _text(top.get(k)) for k in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit")
+             if top.get(k) is not None}
     return Library(_text(top.args[0]) if top.args else "", Path(path),
-                   _number(top, "nom_voltage", "library"), _number(top, "nom_temperature", "library"), cells)
+                   _number(top, "nom_voltage", "library"), _number(top, "nom_temperature", "library"), cells, units)
 
 
 def read_liberty(path) -> Library:
@@ -176,9 +228,11 @@ def _close(a: float, b: float, floor: float) -> bool:
     return abs(a - b) <= max(REL_TOL * max(abs(a), abs(b)), floor)
 
 
-def compare(committed: Library, fresh: Library) -> list[str]:
-    """Figures that differ by more than 1 % or 0.5 ps (0.01 fF for capacitances; 1 % alone for
-    areas), whichever is larger; and any cell, pin, arc or table present in one library only."""
+def compare(committed: Library, fresh: Library, cells=None) -> list[str]:
+    """Figures that differ by more than 1 % or an absolute floor, whichever is larger (0.5 ps for
+    times, 0.01 fF for capacitances and loads, 0.01 fJ for internal energies, 0.1 pW for leakage;
+    1 % alone for areas); and any cell, pin, timing group (per related pin and sense), power
+    group, leakage state or table present in one library only.  `cells`: compare only these."""
     out = []
 
     def figure(what, a, b, floor=0.0):
@@ -190,37 +244,56 @@ def compare(committed: Library, fresh: Library) -> list[str]:
 
     def presence(what, a, b):
         for name in sorted(set(a) ^ set(b)):
-            out.append(f"{what}{name}: only in {'committed' if name in a else 'fresh'}")
+            label = " ".join(name) if isinstance(name, tuple) else name
+            out.append(f"{what}{label}: only in {'committed' if name in a else 'fresh'}")
         return sorted(set(a) & set(b))
+
+    def tables(what, a, b, floor):
+        for kind in presence(f"{what} ", a, b):
+            x, y = a[kind], b[kind]
+            if x.values.shape != y.values.shape:
+                out.append(f"{what} {kind}: shape {x.values.shape} vs {y.values.shape}")
+                continue
+            for name, ia, ib, index_floor in (("index_1", x.index_1, y.index_1, ABS_TOL_NS),
+                                              ("index_2", x.index_2, y.index_2, ABS_TOL_PF)):
+                for k, (u, v) in enumerate(zip(ia, ib)):
+                    figure(f"{what} {kind} {name}[{k}]", u, v, index_floor)
+            for i, j in np.ndindex(x.values.shape):
+                figure(f"{what} {kind}[{i},{j}]", x.values[i, j], y.values[i, j], floor)
 
     figure("nom_voltage", committed.nom_voltage, fresh.nom_voltage)
     figure("nom_temperature", committed.nom_temperature, fresh.nom_temperature)
-    for cname in presence("cell ", committed.cells, fresh.cells):
-        ca, cb = committed.cells[cname], fresh.cells[cname]
+    if committed.units != fresh.units:
+        out.append(f"units: {committed.units} vs {fresh.units}")
+    names = presence("cell ", committed.cells, fresh.cells) if cells is None else list(cells)
+    for cname in names:
+        ca, cb = committed.cells.get(cname), fresh.cells.get(cname)
+        if ca is None or cb is None:
+            out.append(f"cell {cname}: only in {'fresh' if ca is None else 'committed'}")
+            continue
         figure(f"{cname} area", ca.area, cb.area)
         if ca.pg_pins != cb.pg_pins:
             out.append(f"{cname} pg_pins: {ca.pg_pins} vs {cb.pg_pins}")
+        figure(f"{cname} cell_leakage_power", ca.leakage, cb.leakage, ABS_TOL_NW)
+        for when in presence(f"{cname} leakage_power when ", ca.state_leakage, cb.state_leakage):
+            figure(f"{cname} leakage_power when {when}", ca.state_leakage[when], cb.state_leakage[when], ABS_TOL_NW)
         for pname in presence(f"{cname} pin ", ca.pins, cb.pins):
             pa, pb = ca.pins[pname], cb.pins[pname]
             where = f"{cname}/{pname}"
             if (pa.direction, pa.function) != (pb.direction, pb.function):
                 out.append(f"{where}: direction/function {pa.direction} {pa.function} vs {pb.direction} {pb.function}")
-            figure(f"{where} capacitance", pa.capacitance, pb.capacitance, ABS_TOL_PF)
-            ta = {t.related_pin: t for t in pa.timings}
-            tb = {t.related_pin: t for t in pb.timings}
-            for rel in presence(f"{where} timing from ", ta, tb):
-                arc = f"{where} from {rel}"
-                if ta[rel].sense != tb[rel].sense:
-                    out.append(f"{arc} timing_sense: {ta[rel].sense} vs {tb[rel].sense}")
-                for kind in presence(f"{arc} ", ta[rel].tables, tb[rel].tables):
-                    x, y = ta[rel].tables[kind], tb[rel].tables[kind]
-                    if x.values.shape != y.values.shape:
-                        out.append(f"{arc} {kind}: shape {x.values.shape} vs {y.values.shape}")
-                        continue
-                    for name, ia, ib, floor in (("index_1", x.index_1, y.index_1, ABS_TOL_NS),
-                                                ("index_2", x.index_2, y.index_2, ABS_TOL_PF)):
-                        for k, (a, b) in enumerate(zip(ia, ib)):
-                            figure(f"{arc} {kind} {name}[{k}]", a, b, floor)
-                    for i, j in np.ndindex(x.values.shape):
-                        figure(f"{arc} {kind}[{i},{j}]", x.values[i, j], y.values[i, j], ABS_TOL_NS)
+            for kind in CAPACITANCES:
+                figure(f"{where} {kind}", pa.capacitances.get(kind), pb.capacitances.get(kind), ABS_TOL_PF)
+            ta = {(t.related_pin, t.sense): t for t in pa.timings}
+            tb = {(t.related_pin, t.sense): t for t in pb.timings}
+            if len(ta) != len(pa.timings) or len(tb) != len(pb.timings):
+                out.append(f"{where}: two timing groups with one related pin and sense")
+            groups_from = Counter(rel for rel, _ in set(ta) | set(tb))
+            for rel, sense in presence(f"{where} timing from ", ta, tb):
+                arc = f"{rel} {sense}" if groups_from[rel] > 1 else rel    # the sense only where it is needed
+                tables(f"{where} from {arc}", ta[rel, sense].tables, tb[rel, sense].tables, ABS_TOL_NS)
+            pwa = {p.related_pin: p for p in pa.internal_powers}
+            pwb = {p.related_pin: p for p in pb.internal_powers}
+            for rel in presence(f"{where} internal_power from ", pwa, pwb):
+                tables(f"{where} internal_power from {rel}", pwa[rel].tables, pwb[rel].tables, ABS_TOL_PJ)
     return out

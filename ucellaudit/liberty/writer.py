@@ -1,13 +1,15 @@
 """Write library/lib/uca12t__<corner>.lib from a characterization.
 
-Fixed number formats (time and transition %.5f ns, capacitance %.6f pF) make the text a
-function of the figures alone, so a committed file and a regenerated one compare figure by figure.
+Fixed number formats (time and transition %.5f ns, capacitance %.6f pF, energy %.6f pJ, leakage
+%.6f nW) make the text a function of the figures alone, so a committed file and a regenerated one
+compare figure by figure.
 """
 from pathlib import Path
 
 from ..cells import CELLS
 from ..tech import T
-from .characterize import TABLES, LibraryTiming
+from . import characterize as ch
+from .characterize import POWER_TABLES, TABLES, LibraryTiming
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_OF = {"VPWR": "VPB", "VGND": "VNB"}
@@ -21,12 +23,44 @@ def pf(x):
     return f"{x:.6f}"
 
 
+def pj(x):
+    return f"{x:.6f}"
+
+
+def nw(x):
+    return f"{x:.6f}"
+
+
 def liberty_path(lib_dir: Path, corner: str) -> Path:
     return Path(lib_dir) / f"{T.LIB}__{corner}.lib"
 
 
+def _driven_notes(timing: LibraryTiming) -> list[str]:
+    lines = []
+    for c in [c for c in timing.cells if c.driver]:
+        ramps = ", ".join(f"{x:g}" for x in ch.sweep_of(c.cell).ramps)
+        lines += [
+            f" * {c.cell}: tables hold for inputs driven by {c.driver} or a stronger driver, with both",
+            " * outputs at index_2.  Its inputs conduct to its outputs: each input is driven by the",
+            f" * extracted netlist of {c.driver}, whose input takes ramps of {ramps} ns; index_1 is the",
+            " * 20-80 % transition measured at the cell's pin, delays run from that pin's 50 %, and each",
+            " * figure is interpolated linearly in the pin transition between the ramps; below the fastest",
+            " * transition the driver makes (at a given load and state) a table holds the value at that",
+            " * transition (clamped).  index_1 ends at the slowest transition that every state and load",
+            " * reaches: the pins' max_transition.  Since both outputs are charged through the same input",
+            " * pins, each output's delay also grows with the other's load.  Its internal_power counts its",
+            " * own VPWR only, not the driver's supply.  Pin capacitance (capacitance, rise_capacitance,",
+            " * fall_capacitance): the largest charge the driver delivers into the pin over an edge /",
+            " * supply, over the side-input states and the ramps, every output at max_capacitance",
+            f" * ({pf(c.loads[-1])} pF); capacitance is the larger of rise and fall, so upstream delays are",
+            " * never optimistic.",
+        ]
+    return lines
+
+
 def _header(timing: LibraryTiming) -> list[str]:
     c = timing.corner
+    cmos_loads = ch.LOADS_PF[ch.CAP_LOAD]
     return [
         "/*",
         f" * {T.LIB} standard cells (SKY130, {T.TRACKS_PER_ROW} tracks), corner {c.name}.",
@@ -36,15 +70,40 @@ def _header(timing: LibraryTiming) -> list[str]:
         " * coupling C on pin nets twice (upstream issue 550).",
         f" * Simulator: {timing.ngspice_version}, one thread; models $PDK_ROOT/{T.KIT}/libs.tech/combined/"
         f"sky130.lib.spice section {c.section}; {c.volts:.2f} V, {c.celsius:.1f} C.",
+        " * Largest time step and edge window per cell and load class (characterize.py); each deck is",
+        " * checked: every output settles in its window, and the step reads its transition within 1 % or",
+        " * 0.5 ps.",
         " * Delay: input 50 % to output 50 %.  Transition: 20-80 % of the supply; input ramps are",
-        " * linear and given by their 20-80 % time (slew_derate_from_library 1.0).",
-        " * Input capacitance: charge from the ramp source over a whole edge / supply (mean of both edges).",
+        " * linear and given by their 20-80 % time (slew_derate_from_library 1.0).  Every output of the",
+        " * cell carries the same load, index_2, while an input moves.",
+        " * Timing groups: one per (related_pin, output, timing_sense).  An output that an input moves",
+        " * both ways (binate, e.g. SUM) has two: positive_unate from the side-input states in which the",
+        " * output follows the input, negative_unate from those in which it opposes it.  Each value is",
+        " * the maximum over the side-input states of its sense, every state simulated at every grid",
+        " * point; no `when` on timing groups.",
+        " * internal_power: one group per related_pin in each output pin; rise_power (output rising) and",
+        " * fall_power in pJ per transition: integral of Vdd x i(VPWR of the cell) over the edge window",
+        " * (from the input edge to the next, the outputs settled: at least 5 output transitions past",
+        " * their 50 %) less C_load x Vdd^2 for each output that rises in it (every output the edge moves is",
+        " * counted in the energy of each), the maximum over the side-input states and input edges that",
+        " * make that output edge.  Values may be negative where outputs are charged through input pins.",
+        " * Leakage (leakage_power_unit 1nW): Vdd x I(VPWR) at DC per input state (`when`), inputs held at",
+        " * the rails by ideal sources, outputs unloaded; cell_leakage_power is the mean over the states.",
+        " * Input capacitance of cells with ideal-ramp inputs: charge the ramp source delivers over a",
+        f" * whole edge ({ch.SLEWS_NS[ch.CAP_SLEW]:g} ns) / supply, rise_capacitance from the rising, fall_capacitance",
+        " * from the falling edge, capacitance their mean; the other inputs at the first state (binary",
+        f" * order of the input pins) in which the pin moves an output, outputs at {pf(cmos_loads)} pF.",
+        *_driven_notes(timing),
         " */",
     ]
 
 
-def template_name(timing: LibraryTiming) -> str:
-    return f"delay_template_{len(timing.slews)}x{len(timing.loads)}"
+def _shapes(timing: LibraryTiming) -> list[tuple]:
+    return sorted({(len(c.slews), len(c.loads)) for c in timing.cells}, reverse=True)
+
+
+def _template(kind: str, shape) -> str:
+    return f"{kind}_template_{shape[0]}x{shape[1]}"
 
 
 def _library_attributes(timing: LibraryTiming) -> list[str]:
@@ -52,7 +111,7 @@ def _library_attributes(timing: LibraryTiming) -> list[str]:
     lines = [
         'delay_model : "table_lookup";',
         'time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1mA";',
-        'pulling_resistance_unit : "1kohm";', 'capacitive_load_unit (1.0, "pf");',
+        'pulling_resistance_unit : "1kohm";', 'leakage_power_unit : "1nW";', 'capacitive_load_unit (1.0, "pf");',
         "nom_process : 1.0;", f"nom_temperature : {c.celsius:.1f};", f"nom_voltage : {c.volts:.2f};",
         f'operating_conditions ("{c.name}") {{',
         f"  process : 1.0;", f"  temperature : {c.celsius:.1f};", f"  voltage : {c.volts:.2f};",
@@ -65,14 +124,16 @@ def _library_attributes(timing: LibraryTiming) -> list[str]:
     for edge in ("rise", "fall"):
         lines += [f"input_threshold_pct_{edge} : 50.0;", f"output_threshold_pct_{edge} : 50.0;",
                   f"slew_lower_threshold_pct_{edge} : 20.0;", f"slew_upper_threshold_pct_{edge} : 80.0;"]
-    lines += ["slew_derate_from_library : 1.0;",
-              f"default_max_transition : {ns(timing.slews[-1])};",
-              f'lu_table_template ("{template_name(timing)}") {{',
-              '  variable_1 : "input_net_transition";',
-              '  variable_2 : "total_output_net_capacitance";',
-              f'  index_1 ("{", ".join(ns(x) for x in timing.slews)}");',
-              f'  index_2 ("{", ".join(pf(x) for x in timing.loads)}");',
-              "}"]
+    lines += ["slew_derate_from_library : 1.0;", f"default_max_transition : {ns(ch.SLEWS_NS[-1])};"]
+    for shape in _shapes(timing):
+        for group, kind, variable in (("lu_table_template", "delay", "input_net_transition"),
+                                      ("power_lut_template", "energy", "input_transition_time")):
+            lines += [f'{group} ("{_template(kind, shape)}") {{',
+                      f'  variable_1 : "{variable}";',
+                      '  variable_2 : "total_output_net_capacitance";',
+                      f'  index_1 ("{", ".join(ns(x) for x in ch.SLEWS_NS[:shape[0]])}");',
+                      f'  index_2 ("{", ".join(pf(x) for x in ch.LOADS_PF[:shape[1]])}");',
+                      "}"]
     return lines
 
 
@@ -91,59 +152,73 @@ def _pg_pins(spec) -> list[str]:
     return lines
 
 
-def _table(kind, values, timing) -> list[str]:
-    rows = [", ".join(ns(v) for v in row) for row in values]
+def _table(kind, template, values, cell_timing, number) -> list[str]:
+    rows = [", ".join(number(v) for v in row) for row in values]
     body = ", \\\n          ".join(f'"{r}"' for r in rows)
-    return [f'{kind} ("{template_name(timing)}") {{',
-            f'  index_1 ("{", ".join(ns(x) for x in timing.slews)}");',
-            f'  index_2 ("{", ".join(pf(x) for x in timing.loads)}");',
+    return [f'{kind} ("{template}") {{',
+            f'  index_1 ("{", ".join(ns(x) for x in cell_timing.slews)}");',
+            f'  index_2 ("{", ".join(pf(x) for x in cell_timing.loads)}");',
             f"  values ({body});", "}"]
 
 
-def _cell(spec, cell_timing, timing) -> list[str]:
+def _cell(spec, cell_timing) -> list[str]:
     lines = [f'cell ("{spec.name}") {{', f"  area : {spec.width * T.ROW_HEIGHT:.4f};"]
     lines += ["  " + l for l in _pg_pins(spec)]
     related = ['related_power_pin : "VPWR";', 'related_ground_pin : "VGND";']
     if cell_timing is None:
         return lines + ["}"]
+    c = cell_timing
+    shape = (len(c.slews), len(c.loads))
+    lines.append(f"  cell_leakage_power : {nw(c.cell_leakage)};")
+    for state, value in c.leakage.items():
+        lines += ["  leakage_power () {", f'    when : "{state}";', '    related_pg_pin : "VPWR";',
+                  f"    value : {nw(value)};", "  }"]
     for pin in spec.pins_of("INPUT"):
-        lines += [f'  pin ("{pin}") {{', '    direction : "input";',
-                  f"    capacitance : {pf(cell_timing.capacitance[pin])};",
-                  f"    max_transition : {ns(timing.slews[-1])};"]
+        caps = c.capacitance[pin]
+        lines += [f'  pin ("{pin}") {{', '    direction : "input";']
+        lines += [f"    {kind} : {pf(caps[kind])};" for kind in ("capacitance", "rise_capacitance", "fall_capacitance")]
+        lines.append(f"    max_transition : {ns(c.slews[-1])};")
         lines += ["    " + r for r in related] + ["  }"]
     for pin in spec.pins_of("OUTPUT"):
         lines += [f'  pin ("{pin}") {{', '    direction : "output";',
                   f'    function : "{spec.functions[pin]}";',
-                  f"    max_capacitance : {pf(timing.loads[-1])};",
-                  f"    max_transition : {ns(timing.slews[-1])};"]
+                  f"    max_capacitance : {pf(c.loads[-1])};",
+                  f"    max_transition : {ns(ch.SLEWS_NS[-1])};"]
         lines += ["    " + r for r in related]
-        for arc_tables in [a for a in cell_timing.arcs if a.arc.output == pin]:
+        for arc_tables in [a for a in c.arcs if a.arc.output == pin]:
             arc = arc_tables.arc
             lines += ["    timing () {", f'      related_pin : "{arc.related_pin}";',
                       f'      timing_sense : "{arc.sense}";', '      timing_type : "combinational";']
             for kind in TABLES:
-                lines += ["      " + l for l in _table(kind, arc_tables.tables[kind], timing)]
+                lines += ["      " + l for l in _table(kind, _template("delay", shape), arc_tables.tables[kind], c, ns)]
+            lines.append("    }")
+        for power in [p for p in c.powers if p.output == pin]:
+            lines += ["    internal_power () {", f'      related_pin : "{power.related_pin}";',
+                      '      related_pg_pin : "VPWR";']
+            for kind in POWER_TABLES:
+                lines += ["      " + l for l in _table(kind, _template("energy", shape), power.tables[kind], c, pj)]
             lines.append("    }")
         lines.append("  }")
     return lines + ["}"]
 
 
-def liberty_text(timing: LibraryTiming) -> str:
-    """The whole Liberty of one corner: characterized logic cells, area-only tap and fill cells."""
+def liberty_text(timing: LibraryTiming, cells=None) -> str:
+    """The Liberty of one corner: characterized logic cells, area-only tap and fill cells.
+    `cells`: only these (a partial library, for comparing one cell); default all of CELLS."""
     by_cell = {c.cell: c for c in timing.cells}
     body = _library_attributes(timing)
-    for spec in CELLS:
+    for spec in [s for s in CELLS if cells is None or s.name in cells]:
         if spec.functions and spec.name not in by_cell:
             raise ValueError(f"no characterization of {spec.name} at {timing.corner.name}")
-        body += _cell(spec, by_cell.get(spec.name), timing)
+        body += _cell(spec, by_cell.get(spec.name))
     lines = _header(timing) + [f'library ("{T.LIB}__{timing.corner.name}") {{']
     lines += ["  " + l for l in body] + ["}", ""]
     return "\n".join(lines)
 
 
-def write_liberty(timing: LibraryTiming, lib_dir: Path) -> Path:
-    """Write <lib_dir>/uca12t__<corner>.lib; return its path."""
+def write_liberty(timing: LibraryTiming, lib_dir: Path, cells=None) -> Path:
+    """Write <lib_dir>/uca12t__<corner>.lib (of `cells` only, if given); return its path."""
     path = liberty_path(lib_dir, timing.corner.name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty_text(timing))
+    path.write_text(liberty_text(timing, cells))
     return path

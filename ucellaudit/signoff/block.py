@@ -1,7 +1,7 @@
 """The routed test block: place and route a block of uca12t cells with OpenROAD, merge its GDS, sign it off.
 
-A block folder (blocks/<name>/) holds <name>.v, a netlist of library cells, and flow.tcl, which sources
-the platform files in blocks/platform/uca12t/.  Template numbers reach the Tcl through the environment,
+A block folder (blocks/<name>/) holds <name>.v, a netlist of library cells; the platform folder
+blocks/platform/uca12t/ holds flow.tcl, the one place-and-route script, and the files it sources.  Template numbers reach the Tcl through the environment,
 taken from the rule table.
 """
 import re
@@ -83,13 +83,13 @@ def route_block(block_dir: Path, run_dir: Path, library: Library = None) -> Bloc
     block_dir, run_dir = Path(block_dir).resolve(), Path(run_dir).resolve()
     library = library or Library.of_repo()
     design = block_dir.name
-    for needed in (block_dir / f"{design}.v", block_dir / "flow.tcl", library.lef, *library.liberty):
+    for needed in (block_dir / f"{design}.v", PLATFORM_DIR / "flow.tcl", library.lef, *library.liberty):
         if not needed.is_file():
             raise AuditError(f"{needed}: missing, cannot route block {design}")
     route_dir = run_dir / "route"
     route_dir.mkdir(parents=True, exist_ok=True)
     tech_lef = write_tech_lef(route_dir / TECH_LEF_NAME)
-    openroad.run_script(block_dir / "flow.tcl", route_dir, flow_environment(design, block_dir, library, tech_lef))
+    openroad.run_script(PLATFORM_DIR / "flow.tcl", route_dir, flow_environment(design, block_dir, library, tech_lef))
     figures = {name: int(value) for name, value in
                (line.split() for line in (route_dir / "figures.txt").read_text().splitlines())}
     def_file = route_dir / f"{design}.def"

@@ -1,4 +1,4 @@
-# Place and route the inv_chain test block on the uca12t platform (plain OpenROAD, no ORFS make).
+# Place and route a test block of blocks/ on the uca12t platform (plain OpenROAD, no ORFS make).
 # Run in the run folder by ucellaudit.signoff.block.route_block, which sets the environment:
 #   TECH_LEF SC_LEF LIB_FILES VERILOG_FILES DESIGN_NAME PLATFORM_DIR OR_SEED
 #   PLACE_SITE SITE_WIDTH TRACK_PITCH ROW_HEIGHT RAIL_WIDTH TAP_PITCH_MAX TAP_CELL_NAME FILL_CELLS
@@ -45,4 +45,14 @@ set figures [open figures.txt w]
 puts $figures "rows [llength [$block getRows]]"
 dict for {name value} $counts { puts $figures "$name $value" }
 puts $figures "drt_violations [detailed_route_num_drvs]"
+# Areas in whole um^2: the core (the rows) and the logic cells in it.
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set core [$block getCoreArea]
+puts $figures "core_area_um2 [expr {round(double([$core dx]) * [$core dy] / $dbu / $dbu)}]"
+set logic_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getType] == "CORE"} { set logic_area [expr {$logic_area + double([$master getWidth]) * [$master getHeight]}] }
+}
+puts $figures "logic_area_um2 [expr {round($logic_area / $dbu / $dbu)}]"
 close $figures

@@ -2,14 +2,20 @@
 
 ```sh
 make audit    # set-up, rebuild the uca12t library into build/, sign it off, audit it, print the tables
-make test     # set-up, then the test suite (what .ci/run runs)
+make test     # set-up, then the test suite in stages (what .ci/run runs)
 ```
 
 Both commands create `.venv` on first use, with the pinned packages of `requirements.txt` and the
 `ucellaudit` command (`.venv/bin/ucellaudit build|signoff|audit|views`). They
-need the tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, iverilog) and the
+need the tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, iverilog, yosys) and the
 sky130A kit under `$PDK_ROOT`. On any other kit the CLI prints one line starting `nokit:` and
-exits non-zero.
+exits non-zero. `.ci/run` installs the missing ones that Debian packages (all but magic, openroad
+and sta), then runs `make test`.
+
+`make test` runs the stages of `tests/stages.py` one after the other, each only when the ones
+before it passed: `pytest -m central` (the adders, their driver `uca12t_buf_2` and their block),
+`pytest -m sequential` (flip-flops and latches, none yet), `pytest -m rest`. One stage, file or
+test runs the same way, e.g. `.venv/bin/python -m pytest -m central tests/test_function.py`.
 
 ## What it is
 
@@ -22,18 +28,33 @@ our own klayout.db PCells, and audits a library cell by cell before any block is
 | site | `uca12t_site`, 0.46 x 4.08 um | same |
 | rails | met1 0.48 um centred on y = 0 (VGND) and y = 4.08 (VPWR), li1 under them, one mcon per site | same |
 | pins | li1, on vertical tracks x = 0.23 + 0.46 k | same |
-| wells | nwell from y = 1.78; nsdm below, psdm above; npc band 1.51-1.88 | same |
+| wells | nwell from y = 1.78; nsdm below, psdm above (at both cell sides in every cell) | same |
+| gate contacts | main row y = 1.585 (licon.9 from psdm); low row 1.045 for cells whose nfets stay under 0.77 | same |
+| raised pfets | pfets from 3.125, their gates contacted in rows 2.265 / 2.805 over a li1 channel; nsdm raised to 3.0 inside the cell, 0.38 from its sides | same |
 | taps | separate `uca12t_tap_1`; largest tap pitch derived from LU.2/LU.3 (`tap_pitch_max()`) | same |
 
 Every number of the template lives in that one rule table.
+
+| cell | what | sites | nearest sky130_fd_sc_hd cell (sites) |
+|---|---|---|---|
+| `uca12t_inv_1` | inverter | 3 | inv_1 (3) |
+| `uca12t_buf_2` | buffer, two-finger output; the hybrid adder's input driver | 5 | buf_2 (4) |
+| `uca12t_fa16_1` | 16-transistor hybrid full adder (shared/references/hybrid_fa16_180nm.txt) | 10 | fa_1 (16) |
+| `uca12t_fa_1` | 28-transistor mirror full adder | 16 | fa_1 (16) |
+| `uca12t_tap_1`, `uca12t_fill_1` | well tap, filler | 1 | tapvpwrvgnd_1, fill_1 (1) |
+
+At 4.08 um rows the hybrid takes 18.77 um2 against fa_1's 20.02 um2. The adders are placed by hand
+(diffusion strips, gate contacts) and wired by a small maze router (`ucellaudit/pcells/router.py`,
+li1 and met1, negotiated congestion); their pins are li1 on a routing track plus the met1 of their
+own net.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `ucellaudit/tech/` | the rule table (template numbers, kit layers, corners) |
-| `ucellaudit/pcells/` | PCells: fingered nfet_01v8/pfet_01v8, poly contact, rails, taps |
-| `ucellaudit/cells/` | the cells (`inv_1`, `tap_1`, `fill_1`) and the library build |
+| `ucellaudit/pcells/` | PCells: fingered nfet_01v8/pfet_01v8, diffusion strips, poly contact, rails, taps; the cell router |
+| `ucellaudit/cells/` | one module per cell, their placement helpers, and the library build |
 | `ucellaudit/lef/`, `liberty/`, `verilog/` | view writers and readers |
 | `ucellaudit/checks/` | audit checks, one module each (rails, size, pin cover) |
 | `ucellaudit/drivers/` | one driver per tool (Magic, KLayout, netgen, ngspice, OpenROAD, OpenSTA) |

@@ -3,3 +3,5 @@
 | what | target | measured | issue |
 |---|---|---|---|
 | width of the mirror adder uca12t_fa_1 | <= 15 sites (28.15 um2, under the OSU 12-track addf_1's 31.26 um2) | 16 sites (30.03 um2): every series node needs a contact, a bare one leaves no room for a gate contact beside its two gates | 5 |
+| energy per operation of the hybrid adder plus its last input buffers, beside fa_1 (paper's bench, extracted) | <= 0.9x at tt and ss | 0.95x (63.8 / 67.3 fJ) at tt, 0.96x (50.6 / 52.7 fJ) at ss: the inputs charge SUM and COUT through the gates, and X and XN carry about 3 fF of wiring each in 10 sites | 5 |
+| worst delay of the hybrid adder from the last input buffer's input, beside fa_1 (paper's bench, extracted) | <= 0.65x at tt and ss | 0.67x (464 / 692 ps) at tt, 0.60x at ss: B falling with A = 0 raises BN, then X through Mp2, then XN falls before SUM follows CIN | 5 |
