@@ -1,4 +1,4 @@
-"""Command line: `ucellaudit build|signoff|audit|lef|views ...` (also `python -m ucellaudit`).
+"""Command line: `ucellaudit build|signoff|audit|lef|views|fa-bench|rca4 ...` (also `python -m ucellaudit`).
 
 Exit status: 0 clean, 1 when the audit has findings, 2 on bad input (one line on stderr,
 e.g. "nokit: ..." when PDK_ROOT holds no sky130A kit).
@@ -16,6 +16,7 @@ from .errors import AuditError
 from .lef.reader import read_lef
 from .lef.writer import write_lef
 from .liberty.views import write_timing_views
+from .signoff import fa_bench, rca4
 from .signoff.block import route_block, signoff_block
 from .signoff.cell import CONTEXTS, signoff_library
 from .signoff.function import check_function
@@ -30,6 +31,7 @@ DEFAULT_LEF = REPO / "library" / "lef" / f"{T.LIB}.lef"
 SCHEMATIC = REPO / "library" / "spice" / f"{T.LIB}.spice"
 BLOCKS = REPO / "blocks"
 VERILOG = REPO / "library" / "verilog" / f"{T.LIB}.v"
+SIGNOFF_BLOCKS = ("inv_chain", "rca4")
 FINDING_COLUMNS = ("cell", "check", "where", "what", "rule")
 WIDTH_COLUMNS = ("cell", "sites", f"nearest {T.KIT_REFERENCE_LIBRARY} cell", "its sites")
 
@@ -129,17 +131,24 @@ def signoff(args):
     print(f"\ntap pitch {T.tap_pitch_max():.2f} um ({tap_pitch_sites()} sites): Magic full DRC "
           f"{span.total} error(s) {span.rules or ''} on two rows of inverters between taps")
     print(f"kit XOR: {xor.compared} kit cell(s) of equal width compared, {len(xor.twins)} equal")
-    routed = route_block(BLOCKS / "inv_chain", args.build / "blocks" / "inv_chain")
-    block_reports = signoff_block(routed, routed.run_dir / "signoff")
-    figures = routed.figures
-    print(f"block inv_chain: {figures['logic']} logic cells, {figures['taps']} taps, {figures['fillers']} fills "
-          f"in {figures['rows']} rows; route violations {figures['drt_violations']}; merged GDS Magic DRC "
-          f"{block_reports['magic_drc'].total}, KLayout DRC {block_reports['klayout_drc'].total}, "
-          f"LVS {_lvs_word(block_reports['lvs'])}")
-    block_clean = (figures["drt_violations"] == 0 and block_reports["lvs"].match
-                   and block_reports["magic_drc"].clean and block_reports["klayout_drc"].clean)
+    block_clean = True
+    for name in SIGNOFF_BLOCKS:
+        routed = route_block(BLOCKS / name, args.build / "blocks" / name)
+        block_reports = signoff_block(routed, routed.run_dir / "signoff")
+        figures = routed.figures
+        print(f"block {name}: {figures['logic']} logic cells, {figures['taps']} taps, {figures['fillers']} fills "
+              f"in {figures['rows']} rows; route violations {figures['drt_violations']}; merged GDS Magic DRC "
+              f"{block_reports['magic_drc'].total}, KLayout DRC {block_reports['klayout_drc'].total}, "
+              f"LVS {_lvs_word(block_reports['lvs'])}")
+        block_clean &= (figures["drt_violations"] == 0 and block_reports["lvs"].match
+                        and block_reports["magic_drc"].clean and block_reports["klayout_drc"].clean)
     clean = all(r.clean for r in results) and function.passed and span.clean and not xor.twins and block_clean
     return 0 if clean else 1
+
+
+def report(args):
+    """Regenerate one committed report (reports/fa_bench.md or reports/rca4.md) from a build."""
+    return {"fa-bench": fa_bench.main, "rca4": rca4.main}[args.command](["--build", str(args.build)])
 
 
 def views(args):
@@ -178,6 +187,12 @@ def parser():
     signoff_command = commands.add_parser("signoff", help="DRC, LVS and kit XOR of every cell")
     signoff_command.add_argument("--build", type=Path, default=BUILD)
     signoff_command.set_defaults(run=signoff)
+
+    for name, what in (("fa-bench", "the paper's bench beside fa_1: reports/fa_bench.md"),
+                       ("rca4", "route the rca4 block, check its sums, time its carries: reports/rca4.md")):
+        report_command = commands.add_parser(name, help=what)
+        report_command.add_argument("--build", type=Path, default=BUILD)
+        report_command.set_defaults(run=report)
 
     views_command = commands.add_parser("views", help="regenerate library/ LEF, Liberty and Verilog")
     views_command.add_argument("--build", type=Path, default=BUILD)
