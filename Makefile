@@ -4,15 +4,26 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 BUILD  := build
 
-.PHONY: audit test views clean
+.PHONY: audit test views reports clean
 
 audit: $(VENV)/installed
 	$(VENV)/bin/ucellaudit build --out $(BUILD)
 	$(VENV)/bin/ucellaudit signoff --build $(BUILD)
 	$(VENV)/bin/ucellaudit audit --gds $(BUILD)/gds/uca12t.gds --lef library/lef/uca12t.lef --report $(BUILD)/audit.md
 
+# The test stages of tests/stages.py, in its order, each its own pytest run: a stage runs only when
+# the ones before it passed.
 test: $(VENV)/installed
-	$(PY) -m pytest tests
+	$(PY) -m pytest -m central
+	$(PY) -m pytest -m sequential
+	$(PY) -m pytest -m rest
+
+# Regenerate the committed reports (the paper's bench, the rca4 block, the Liberty check) from a fresh build.
+reports: $(VENV)/installed
+	$(VENV)/bin/ucellaudit build --out $(BUILD)
+	$(VENV)/bin/ucellaudit fa-bench --build $(BUILD)
+	$(VENV)/bin/ucellaudit rca4 --build $(BUILD)
+	$(VENV)/bin/ucellaudit liberty-check --build $(BUILD)
 
 # Regenerate the committed views (LEF, Liberty, Verilog) from a fresh build and characterization.
 views: $(VENV)/installed

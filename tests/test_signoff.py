@@ -102,8 +102,9 @@ def test_layout_damage_caught_by_its_own_check_only(damaged, name):
 
 @pytest.mark.parametrize("cell", ["uca12t_fa16_1"])
 def test_hybrid_with_an_inner_node_cut_fails_its_model_and_lvs_and_stays_drc_clean(built, tmp_path, cell):
-    """BN cut from the weak inverter's nfet (its mcons removed): the extracted cell no longer follows
-    its Verilog model, LVS fails too, and neither DRC deck nor the audit checks see anything."""
+    """X cut between its li1 and its met1 (the mcons removed): the extracted cell no longer follows its
+    Verilog model at either corner, LVS fails too, and neither DRC deck nor the audit checks see anything.
+    (Cutting BN from the weak inverter's nfet is not enough: X still pulls BN down through Mp2.)"""
     gds_dir = damage.hybrid_node_cut(built[0].parent, tmp_path / "cut")
     function = check_function(gds_dir, VERILOG, tmp_path / "function", cells=[by_name(cell)])
     assert all(not c.passed for results in function.corners.values() for c in results if c.cell == cell)

@@ -1,4 +1,4 @@
-"""Command line: `ucellaudit build|signoff|audit|lef|views|fa-bench|rca4 ...` (also `python -m ucellaudit`).
+"""Command line: `ucellaudit build|signoff|audit|lef|views|fa-bench|rca4|liberty-check ...` (also `python -m ucellaudit`).
 
 Exit status: 0 clean, 1 when the audit has findings, 2 on bad input (one line on stderr,
 e.g. "nokit: ..." when PDK_ROOT holds no sky130A kit).
@@ -16,7 +16,7 @@ from .errors import AuditError
 from .lef.reader import read_lef
 from .lef.writer import write_lef
 from .liberty.views import write_timing_views
-from .signoff import fa_bench, rca4
+from .signoff import fa_bench, liberty_check, rca4
 from .signoff.block import route_block, signoff_block
 from .signoff.cell import CONTEXTS, signoff_library
 from .signoff.function import check_function
@@ -147,8 +147,12 @@ def signoff(args):
 
 
 def report(args):
-    """Regenerate one committed report (reports/fa_bench.md or reports/rca4.md) from a build."""
-    return {"fa-bench": fa_bench.main, "rca4": rca4.main}[args.command](["--build", str(args.build)])
+    """Regenerate one committed report of reports/ from a build."""
+    build = str(args.build)
+    return {"fa-bench": lambda: fa_bench.main(["--build", build]),
+            "rca4": lambda: rca4.main(["--build", build]),
+            "liberty-check": lambda: liberty_check.main(["--gds-dir", f"{build}/gds",
+                                                          "--run-dir", f"{build}/liberty_check"])}[args.command]()
 
 
 def views(args):
@@ -189,7 +193,9 @@ def parser():
     signoff_command.set_defaults(run=signoff)
 
     for name, what in (("fa-bench", "the paper's bench beside fa_1: reports/fa_bench.md"),
-                       ("rca4", "route the rca4 block, check its sums, time its carries: reports/rca4.md")):
+                       ("rca4", "route the rca4 block, check its sums, time its carries: reports/rca4.md"),
+                       ("liberty-check", "every Liberty entry against an independent simulation: "
+                                         "reports/liberty_check.md")):
         report_command = commands.add_parser(name, help=what)
         report_command.add_argument("--build", type=Path, default=BUILD)
         report_command.set_defaults(run=report)

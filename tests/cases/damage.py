@@ -100,10 +100,10 @@ def only_contact_removed(gds: Path, cell_name: str, out_dir: Path):
     return _edit_cell(gds, cell_name, out_dir, "only_contact_removed", edit)
 
 
-def hybrid_node_cut(gds_dir: Path, out_dir: Path, net="BN"):
-    """The hybrid adder with an inner node of its XNOR module cut: the mcons on the li1 over the nfet
-    source/drain of `net` (BN: the weak inverter's pull-down drain) removed, so that device no longer
-    reaches the rest of its net.  Removing cuts adds no shape, so the cut is DRC clean.  Writes every
+def hybrid_node_cut(gds_dir: Path, out_dir: Path, net="X"):
+    """The hybrid adder with an inner node of its XNOR module cut: the mcons on the li1 that holds the
+    nfet sources/drains of `net` removed, so that li1 no longer reaches the rest of its net (X: its
+    nfet side, with the XNOR's nfets and the gate contacts it strings along, parts from its met1 side).  Removing cuts adds no shape, so the cut is DRC clean.  Writes every
     cell's GDS (the hybrid's damaged) and the library GDS into out_dir; returns out_dir."""
     from ucellaudit.cells import fa16
     from ucellaudit.cells.placement import sd_box

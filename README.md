@@ -6,8 +6,9 @@ make test     # set-up, then the test suite in stages (what .ci/run runs)
 ```
 
 Both commands create `.venv` on first use, with the pinned packages of `requirements.txt` and the
-`ucellaudit` command (`.venv/bin/ucellaudit build|signoff|audit|views`). They
-need the tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, iverilog, yosys) and the
+`ucellaudit` command (`.venv/bin/ucellaudit build|signoff|audit|views|fa-bench|rca4|liberty-check`;
+`make reports` regenerates the reports in `reports/`, `make views` the committed views). They
+need the tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, iverilog) and the
 sky130A kit under `$PDK_ROOT`. On any other kit the CLI prints one line starting `nokit:` and
 exits non-zero. `.ci/run` installs the missing ones that Debian packages (all but magic, openroad
 and sta), then runs `make test`.
