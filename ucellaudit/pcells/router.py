@@ -1,11 +1,13 @@
 """A small maze router for the wiring inside a cell: li1 and met1, joined by mcon vias.
 
 A cell's devices, gate contacts and pins are placed by hand; their li1 shapes, named by net, are the
-terminals.  The router wires one net at a time on a 0.01 um grid (A*, a via costs VIA_COST steps),
-keeping every wire the kit's spacing from the shapes of other nets: a wire centre is allowed only
-outside the other nets' shapes grown by spacing plus half the wire width, so a route is clean by
-construction.  Same-net gaps narrower than the spacing are closed afterwards (no notches).  Routes are
-deterministic: nets in the order given, terminals in the order given.
+terminals (met1-only shapes named "NET:access" are keep-outs that only NET may cross).  Each net's
+terminals are joined one by one to its growing tree by A* on a GRID um grid, a via costing VIA_COST
+steps.  A wire centre may lie only outside the other nets' drawn shapes grown by spacing plus half the
+wire width, and a path meets a shape along a whole side (never at a corner, which would leave a neck),
+so a route keeps the kit's rules by construction.  Nets that want the same room are settled by
+negotiated congestion (PathFinder); same-net gaps and necks left at the joins are filled at the end.
+Everything is deterministic: the nets in the order given, ties broken by grid position.
 """
 import heapq
 from dataclasses import dataclass, field
@@ -45,7 +47,6 @@ class CellNets:
     width: float
     height: float
     shapes: dict = field(default_factory=dict)       # net -> {layer: db.Region (dbu)}
-    vias: db.Region = field(default_factory=db.Region)
 
     def add(self, net, layer, region):
         self.shapes.setdefault(net, {}).setdefault(layer, db.Region()).insert(region)
@@ -93,7 +94,7 @@ def route(cell_nets: CellNets, order, dbu=0.001):
     """
     grid = _Grid(cell_nets.width, cell_nets.height, dbu)
     order = [net for net in order if cell_nets.shapes[net]["li1"].merged().count() > 1]
-    fixed = {net: _blockage(grid, cell_nets.shapes, cell_nets.vias, net, cell_nets) for net in order}
+    fixed = {net: _blockage(grid, cell_nets.shapes, net, cell_nets) for net in order}
     history = [np.zeros((grid.nx, grid.ny)) for _ in range(3)]        # li1, met1, via
     routes = {}
     for round_ in range(ROUNDS):
@@ -109,9 +110,7 @@ def route(cell_nets: CellNets, order, dbu=0.001):
             for k in range(3):
                 history[k] += HISTORY_COST * masks[k]
     stuck = sorted(net for net, masks in clashes.items() if any(m.any() for m in masks))
-    error = AuditError(f"router: nets {', '.join(stuck)} still collide after {ROUNDS} rounds")
-    error.wires = _finish(cell_nets, routes, dbu)          # the last round, for a picture of the failure
-    raise error
+    raise AuditError(f"router: nets {', '.join(stuck)} still collide after {ROUNDS} rounds")
 
 
 def _route_net(grid, terminals, fixed, penalty, net, dbu):
@@ -127,7 +126,7 @@ def _route_net(grid, terminals, fixed, penalty, net, dbu):
             continue
         path = _search(grid, blocked, via_ok, penalty, db.Region(terminal), connected)
         if path is None:
-            raise AuditError(f"router: no route for net {net} to {terminal.bbox().to_dtype(dbu)}")
+            raise AuditError(f"router: no way for net {net} to reach {terminal.bbox().to_dtype(dbu)}")
         drawn, drilled = _shapes_of(grid, path, dbu)
         for layer in LAYERS:
             connected[layer] += drawn[layer]
@@ -200,7 +199,7 @@ def _on_grid(box, dbu):
     return db.Box(box.left // g * g, box.bottom // g * g, -(-box.right // g) * g, -(-box.top // g) * g)
 
 
-def _blockage(grid, shapes, vias, net, cell_nets):
+def _blockage(grid, shapes, net, cell_nets):
     """Where the drawn shapes of other nets forbid a wire centre of `net` (per layer), and where a via may go."""
     dbu = grid.dbu
     blocked = []
@@ -222,7 +221,6 @@ def _blockage(grid, shapes, vias, net, cell_nets):
         if other.split(":")[0] != net:
             met1_others += layers.get("met1", db.Region())
     via_ok = ~blocked[0] & ~grid.raster(met1_others.sized(_um(T.MET1_SPACE, dbu) + pad - 1))
-    via_ok &= ~grid.raster(vias.sized(_um(T.MCON_SPACE + T.MCON / 2, dbu) - 1))
     edge = _um(RULES["met1"].edge, dbu) + pad
     via_ok &= grid.raster(db.Region(db.Box(edge, edge, _um(cell_nets.width, dbu) - edge,
                                            _um(cell_nets.height, dbu) - edge)))
