@@ -12,9 +12,9 @@ from ..pcells.geometry import box
 from ..pcells.router import CellNets
 from ..tech import T
 from .fa16 import pin_box, strip_places
-from .frame import logic_frame, raised_implants, signal_pin
-from .placement import access_points, contact_gate, dbox, place_strip, rails, reserve_access, route_cell, sd_box
-from .spec import BODY_PINS, POWER_PINS, CellSpec, Pin
+from .frame import logic_frame, raised_implants
+from .placement import contact_gate, place_strip, rails, route_with_pins, sd_box
+from .spec import FULL_ADDER_FUNCTIONS, FULL_ADDER_PINS, CellSpec
 from .wires import li1, poly
 
 SITES = 16
@@ -73,19 +73,13 @@ def draw_fa(cell):
         assert abs(track - centre) <= (T.POLY_PAD_HEIGHT - T.LICON) / 2 + 1e-9, f"no track through a {net} contact"
         low, high = PIN_SPAN[ROW_OF[net]]
         pins[net] = (track - T.LICON / 2, low, track + T.LICON / 2, high)
-    for net, corners in pins.items():
-        nets.add(net, "li1", dbox(*corners))
-        reserve_access(nets, net, access_points(*corners))
-    route_cell(cell, nets, ROUTE_ORDER, pins)
-    for net, corners in pins.items():
-        signal_pin(cell, net, *corners)
+    route_with_pins(cell, nets, ROUTE_ORDER, pins, {})
 
 
 FA_1 = CellSpec(
     base="fa_1", sites=SITES, lef_class="CORE",
-    pins=(Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CIN", "INPUT"), Pin("COUT", "OUTPUT"),
-          Pin("SUM", "OUTPUT")) + POWER_PINS + BODY_PINS,
+    pins=FULL_ADDER_PINS,
     draw=draw_fa,
-    functions={"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"},
+    functions=FULL_ADDER_FUNCTIONS,
     nearest_kit_cell="sky130_fd_sc_hd__fa_1",
 )

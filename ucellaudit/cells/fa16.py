@@ -14,9 +14,9 @@ from ..pcells.devices import strip_layout
 from ..pcells.geometry import box
 from ..pcells.router import CellNets
 from ..tech import T
-from .frame import logic_frame, raised_implants, signal_pin
-from .placement import access_points, contact_gate, dbox, place_strip, rails, reserve_access, route_cell, sd_box
-from .spec import BODY_PINS, POWER_PINS, CellSpec, Pin
+from .frame import logic_frame, raised_implants
+from .placement import contact_gate, place_strip, rails, route_with_pins, sd_box
+from .spec import FULL_ADDER_FUNCTIONS, FULL_ADDER_PINS, CellSpec
 from .wires import li1, poly
 
 SITES = 10
@@ -34,9 +34,9 @@ LOW, MAIN, HIGH, HIGH2 = (T.POLY_CONTACT_LOW_Y, T.POLY_CONTACT_Y, T.POLY_CONTACT
 CONTACT_ROWS = (MAIN, (LOW, HIGH), (MAIN, HIGH2), (LOW, HIGH), (MAIN, HIGH2), HIGH, LOW, MAIN)
 P_PINS = ("SUM", "CIN", "COUT", "A")    # pins on their pfet source/drain li1; B on its nfet drain
 ROUTE_ORDER = ("X", "XN", "B", "A", "CIN", "BN", "SUM", "COUT")
-# pin -> which of its access points (bottom to top) stay free of other nets' met1 (none: with any kept,
-# the router finds no way through the 10 sites)
-ACCESS_KEPT = {}
+# pin -> which of its access points (bottom to top) stay free of other nets' met1: none, since with any
+# kept the router finds no way through the 10 sites (a block reaches each pin on its own net's met1)
+ACCESS_KEPT = dict.fromkeys(("A", "B", "CIN", "COUT", "SUM"), ())
 PIN_TOP = T.ROW_HEIGHT - T.RAIL_LI1_WIDTH / 2 - T.LI1_SPACE
 B_PIN_TOP = T.POLY_CONTACT_LOW_Y - T.LICON / 2 - T.LI1_SPACE
 
@@ -90,20 +90,14 @@ def draw_fa16(cell):
         x, y, w, sd, _, st = next(place for place in places if net in place[3])
         x0, y0, x1, _ = sd_box(x, y, w, sd, sd.index(net), list(st))
         pins[net] = pin_box(x0, y0, x1, top)
-    for net, corners in pins.items():
-        nets.add(net, "li1", dbox(*corners))
-        reserve_access(nets, net, [access_points(*corners)[k] for k in ACCESS_KEPT.get(net, ())])
-    route_cell(cell, nets, ROUTE_ORDER, pins)
-    for net, corners in pins.items():
-        signal_pin(cell, net, *corners)
+    route_with_pins(cell, nets, ROUTE_ORDER, pins, ACCESS_KEPT)
 
 
 FA16_1 = CellSpec(
     base="fa16_1", sites=SITES, lef_class="CORE",
-    pins=(Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CIN", "INPUT"), Pin("COUT", "OUTPUT"),
-          Pin("SUM", "OUTPUT")) + POWER_PINS + BODY_PINS,
+    pins=FULL_ADDER_PINS,
     draw=draw_fa16,
-    functions={"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"},
+    functions=FULL_ADDER_FUNCTIONS,
     nearest_kit_cell="sky130_fd_sc_hd__fa_1",
     input_driver="uca12t_buf_2",
 )

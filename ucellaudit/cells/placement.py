@@ -12,6 +12,7 @@ from ..pcells import devices
 from ..pcells.library import place
 from ..pcells.router import CellNets, route
 from ..tech import T
+from .frame import signal_pin
 from .wires import gate_contact, li1, poly
 
 DBU = 0.001
@@ -105,12 +106,17 @@ def draw_routes(cell, wires):
             cell.shapes(layout.layer(*T.LAYERS[name])).insert(region)
 
 
-def route_cell(cell, nets: CellNets, order, pins=()):
-    """Route `order` over the placed shapes and draw the result.
+def route_with_pins(cell, nets: CellNets, order, pins, kept_access):
+    """Draw the li1 pins {net: (x0, y0, x1, y1)}, keep their access points {net: [point index]} free of
+    other nets' met1, route `order` and draw the result.
 
-    The met1 wiring of each net in `pins` becomes part of that pin (met1.pin, labelled on every piece):
+    The met1 wiring of each pin's net becomes part of that pin (met1.pin, labelled on every piece):
     a block router reaches the pin there, where otherwise the cell's own met1 would be an obstruction
     over the li1 pin beneath it."""
+    for net, corners in pins.items():
+        nets.add(net, "li1", dbox(*corners))
+        points = access_points(*corners)
+        reserve_access(nets, net, [points[k] for k in kept_access.get(net, range(len(points)))])
     wires = route(nets, order, DBU)
     draw_routes(cell, wires)
     layout = cell.layout()
@@ -120,5 +126,7 @@ def route_cell(cell, nets: CellNets, order, pins=()):
             cell.shapes(layout.layer(*T.LAYERS["met1.pin"])).insert(polygon)
             inner = next(db.Region(polygon).decompose_trapezoids_to_region().each()).bbox().center()
             cell.shapes(layout.layer(*T.LAYERS["met1.label"])).insert(db.Text(net, inner.x, inner.y))
+    for net, corners in pins.items():
+        signal_pin(cell, net, *corners)
 
 

@@ -38,3 +38,6 @@ class CellSpec:
 
 POWER_PINS = (Pin("VPWR", "INOUT", "POWER"), Pin("VGND", "INOUT", "GROUND"))
 BODY_PINS = (Pin("VPB", "INOUT", "POWER"), Pin("VNB", "INOUT", "GROUND"))
+FULL_ADDER_PINS = (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("CIN", "INPUT"), Pin("COUT", "OUTPUT"),
+                   Pin("SUM", "OUTPUT")) + POWER_PINS + BODY_PINS          # as the kit's fa_1
+FULL_ADDER_FUNCTIONS = {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}
