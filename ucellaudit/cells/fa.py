@@ -8,14 +8,11 @@ row per input net, so that each input runs as one li1 line along its row (the tw
 row: the high rows keep licon.9 from the psdm at the cell's sides); output pins are the pfet
 drains of COUT and SUM, inputs a bar on a routing track through one of their contacts.
 """
-from ..pcells.geometry import box
-from ..pcells.router import CellNets
 from ..tech import T
-from .fa16 import pin_box, strip_places
-from .frame import logic_frame, raised_implants
-from .placement import contact_gate, place_strip, rails, route_with_pins, sd_box
+from .placement import (contact_gate, pin_box, place_strip, raised_cell, route_with_pins, sd_box, strap_rails,
+                        strip_places)
 from .spec import FULL_ADDER_FUNCTIONS, FULL_ADDER_PINS, CellSpec
-from .wires import li1, poly
+from .wires import poly
 
 SITES = 16
 GATES = (("COUTN", "A", "B", "CIN", "A", "B"), ("A", "B", "CIN", "COUTN", "A", "B", "CIN", "SUMN"))
@@ -38,12 +35,7 @@ STRIPS_X = 0.16                # puts a routing track through one contact of eac
 
 
 def draw_fa(cell):
-    width = SITES * T.SITE_WIDTH
-    logic_frame(cell, width, implants=raised_implants)
-    box(cell, "npc.drawing", 0, T.NPC_LOW_Y[0], width, T.NPC_LOW_Y[1])
-    box(cell, "npc.drawing", 0, T.NPC_HIGH_Y[0], width, T.NPC_HIGH_Y[1])
-    nets = CellNets(width, T.ROW_HEIGHT)
-    rails(nets, width)
+    nets = raised_cell(cell, SITES * T.SITE_WIDTH)
     n_top, p_bottom = T.NDIFF_LOW_TOP, T.PDIFF_RAISED_BOTTOM
     n_strips = [((NFET_W,) * len(g), sd, g, (0,) * (len(g) - 1)) for g, sd in zip(GATES, N_SD)]
     p_strips = [((PFET_W,) * len(g), sd, g, (0,) * (len(g) - 1)) for g, sd in zip(GATES, P_SD)]
@@ -55,12 +47,8 @@ def draw_fa(cell):
     for k, (net, left, _) in enumerate(gates):
         poly(cell, left, n_top, left + T.GATE_L, p_bottom)
         contact_gate(cell, nets, net, left, n_top, END_ROW if k in (0, len(gates) - 1) else ROW_OF[net])
-    for places, rail, y_rail in ((n_places, "VGND", 0.0), (p_places, "VPWR", T.ROW_HEIGHT)):
-        for x, y, w, sd, _, st in places:
-            for k, net in enumerate(sd):
-                if net == rail:
-                    x0, y0, x1, y1 = sd_box(x, y, w, sd, k, list(st))
-                    li1(cell, x0, min(y0, y_rail), x1, max(y1, y_rail))
+    strap_rails(cell, n_places, "VGND", 0.0)
+    strap_rails(cell, p_places, "VPWR", T.ROW_HEIGHT)
     pins = {}
     for net, place_index, side in (("COUT", 0, -1), ("SUM", 1, +1)):     # outward, away from VPWR
         x, y, w, sd, _, st = p_places[place_index]

@@ -8,19 +8,13 @@ and their pfet gate (raised pfets) in the two rows above the li1 channel, so tha
 never share a row.  Input and output pins are their nets' pfet source/drain li1 widened onto a routing
 track (B: its nfet drain); pcells/router.py wires the rest.
 """
-import math
-
-from ..pcells.devices import strip_layout
-from ..pcells.geometry import box
-from ..pcells.router import CellNets
 from ..tech import T
-from .frame import logic_frame, raised_implants
-from .placement import contact_gate, place_strip, rails, route_with_pins, sd_box
+from .placement import (contact_gate, pin_box, place_strip, raised_cell, route_with_pins, sd_box, strap_rails,
+                        strip_places)
 from .spec import FULL_ADDER_FUNCTIONS, FULL_ADDER_PINS, CellSpec
-from .wires import li1, poly
+from .wires import poly
 
 SITES = 10
-STRIP_GAP = 0.27                      # difftap.3 between the two strips of a row
 # strip: widths, source/drain nets, gate nets, stretch of the inner regions (keeps the rows in line)
 N_STRIPS = (((0.42,) * 6, ("X", "SUM", "CIN", "COUT", "A", "X", "B"), ("CIN", "X", "XN", "X", "B", "A"),
              (0, 0, 0, 0, 0.06)),
@@ -41,31 +35,8 @@ PIN_TOP = T.ROW_HEIGHT - T.RAIL_LI1_WIDTH / 2 - T.LI1_SPACE
 B_PIN_TOP = T.POLY_CONTACT_LOW_Y - T.LICON / 2 - T.LI1_SPACE
 
 
-def pin_box(x0, y0, x1, y1, side=0):
-    """A source/drain li1 widened onto a vertical routing track: the nearest, or the first one on
-    `side` (-1 left, +1 right) of its centre, away from a neighbour."""
-    steps = ((x0 + x1) / 2 - T.TRACK_X0) / T.SITE_WIDTH
-    k = round(steps) if side == 0 else (math.floor(steps + 1e-9) if side < 0 else math.ceil(steps - 1e-9))
-    centre = T.TRACK_X0 + k * T.SITE_WIDTH
-    return min(x0, centre - T.LICON / 2), y0, max(x1, centre + T.LICON / 2), y1
-
-
-def strip_places(strips, y, x=T.EDGE_DIFF):
-    """(x, y, widths, sd_nets, gate_nets, stretch) of each strip of a row, left to right from x."""
-    places = []
-    for widths, sd_nets, gate_nets, stretch in strips:
-        places.append((x, y, widths, sd_nets, gate_nets, stretch))
-        x += strip_layout([n is not None for n in sd_nets], T.GATE_L, list(widths), list(stretch))[2] + STRIP_GAP
-    return places
-
-
 def draw_fa16(cell):
-    width = SITES * T.SITE_WIDTH
-    logic_frame(cell, width, implants=raised_implants)
-    box(cell, "npc.drawing", 0, T.NPC_LOW_Y[0], width, T.NPC_LOW_Y[1])
-    box(cell, "npc.drawing", 0, T.NPC_HIGH_Y[0], width, T.NPC_HIGH_Y[1])
-    nets = CellNets(width, T.ROW_HEIGHT)
-    rails(nets, width)
+    nets = raised_cell(cell, SITES * T.SITE_WIDTH)
     n_top, p_bottom = T.NDIFF_LOW_TOP, T.PDIFF_RAISED_BOTTOM
     n_places = strip_places(N_STRIPS, T.NDIFF_BOTTOM)
     p_places = strip_places(P_STRIPS, p_bottom)
@@ -80,11 +51,8 @@ def draw_fa16(cell):
             assert n_net == p_net
             poly(cell, left, n_top, left + T.GATE_L, p_bottom)
             contact_gate(cell, nets, n_net, left, n_top, rows)
-    for places, rail, y_rail in ((n_places, "VGND", 0.0), (p_places, "VPWR", T.ROW_HEIGHT)):
-        for x, y, w, sd, _, st in places:
-            if rail in sd:
-                x0, y0, x1, y1 = sd_box(x, y, w, sd, sd.index(rail), list(st))
-                li1(cell, x0, min(y0, y_rail), x1, max(y1, y_rail))
+    strap_rails(cell, n_places, "VGND", 0.0)
+    strap_rails(cell, p_places, "VPWR", T.ROW_HEIGHT)
     pins = {}
     for net, places, top in [(net, p_places, PIN_TOP) for net in P_PINS] + [("B", n_places, B_PIN_TOP)]:
         x, y, w, sd, _, st = next(place for place in places if net in place[3])

@@ -12,7 +12,8 @@ from ..pcells import devices
 from ..pcells.library import place
 from ..pcells.router import CellNets, route
 from ..tech import T
-from .frame import signal_pin
+from ..pcells.geometry import box
+from .frame import logic_frame, raised_implants, signal_pin
 from .wires import gate_contact, li1, poly
 
 DBU = 0.001
@@ -20,6 +21,46 @@ DBU = 0.001
 
 def dbox(x0, y0, x1, y1):
     return db.DBox(T.snap(x0), T.snap(y0), T.snap(x1), T.snap(y1)).to_itype(DBU)
+
+
+def raised_cell(cell, width) -> CellNets:
+    """Frame of a raised-pfet cell (rails, wells, raised implants, npc over all four contact rows); the
+    CellNets the router starts from, holding the rails."""
+    logic_frame(cell, width, implants=raised_implants)
+    box(cell, "npc.drawing", 0, T.NPC_LOW_Y[0], width, T.NPC_LOW_Y[1])
+    box(cell, "npc.drawing", 0, T.NPC_HIGH_Y[0], width, T.NPC_HIGH_Y[1])
+    nets = CellNets(width, T.ROW_HEIGHT)
+    rails(nets, width)
+    return nets
+
+
+def strip_places(strips, y, x=T.EDGE_DIFF):
+    """(x, y, widths, sd_nets, gate_nets, stretch) of each strip of a row, left to right from x, difftap.3
+    apart."""
+    places = []
+    for widths, sd_nets, gate_nets, stretch in strips:
+        places.append((x, y, widths, sd_nets, gate_nets, stretch))
+        x += devices.strip_layout([n is not None for n in sd_nets], T.GATE_L, list(widths), list(stretch))[2]
+        x += T.DIFF_SPACE
+    return places
+
+
+def strap_rails(cell, places, rail, y_rail):
+    """li1 from every source/drain region of net `rail` (VGND, VPWR) in the placed strips to its rail."""
+    for x, y, widths, sd_nets, _, stretch in places:
+        for k, net in enumerate(sd_nets):
+            if net == rail:
+                x0, y0, x1, y1 = sd_box(x, y, widths, sd_nets, k, list(stretch))
+                li1(cell, x0, min(y0, y_rail), x1, max(y1, y_rail))
+
+
+def pin_box(x0, y0, x1, y1, side=0):
+    """A li1 box (x0, y0, x1, y1) widened onto a vertical routing track: the nearest, or the first one on
+    `side` (-1 left, +1 right) of its centre, away from a neighbour."""
+    steps = ((x0 + x1) / 2 - T.TRACK_X0) / T.SITE_WIDTH
+    k = round(steps) if side == 0 else (math.floor(steps + 1e-9) if side < 0 else math.ceil(steps - 1e-9))
+    centre = T.TRACK_X0 + k * T.SITE_WIDTH
+    return min(x0, centre - T.LICON / 2), y0, max(x1, centre + T.LICON / 2), y1
 
 
 def place_strip(cell, nets: CellNets, x, y, widths, sd_nets, gate_nets, stretch=None):

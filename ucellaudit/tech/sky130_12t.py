@@ -61,6 +61,7 @@ MET1_MCON_ENC_END = 0.06       # m1.5
 POLY_ENDCAP = 0.13             # poly.8
 POLY_SPACE = 0.21              # poly.2
 POLY_DIFF_SPACE = 0.075        # poly.4
+DIFF_SPACE = 0.27              # difftap.3
 DIFF_EXT = 0.25                # poly.7
 NSDM_PSDM_ENC = 0.125          # nsd.5a / psd.5a
 NWELL_PDIFF_ENC = 0.18         # diff/tap.8
