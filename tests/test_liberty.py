@@ -4,11 +4,13 @@ the comparison's limits on every kind of figure, OpenSTA reading each file, and 
 comparison catches: tests/test_liberty_check.py.)"""
 import copy
 import itertools
+import re
 
 import numpy as np
 import pytest
 
 from conftest import CASES, REPO
+from ucellaudit.cells import by_name
 from ucellaudit.drivers import sta
 from ucellaudit.errors import AuditError
 from ucellaudit.liberty import characterize as ch
@@ -78,6 +80,7 @@ FIGURES = {
 SCALARS = {
     "rise_capacitance": (lambda c: c.pins["A"].capacitances, "rise_capacitance", reader.ABS_TOL_PF),
     "leakage state": (lambda c: c.state_leakage, "A", reader.ABS_TOL_NW),
+    "max_transition": (lambda c: vars(c.pins["A"]), "max_transition", reader.ABS_TOL_NS),
 }
 
 
@@ -146,6 +149,55 @@ def test_regrid_holds_the_fastest_value_below_the_driver_and_refuses_beyond_its_
     assert list(ch.regrid(pin, values, (0.010, 0.019, 0.040, 0.050))) == pytest.approx([2.0, 2.0, 4.0, 5.0])
     with pytest.raises(AuditError, match="beyond the slowest pin transition"):
         ch.regrid(pin, values, (0.019, 0.0501))
+
+
+HYBRID = f"{T.LIB}_fa16_1"
+NET_PAST_PF = 0.0001           # 0.1 fF of wire on each driven net: the slowest pin just past max_transition
+
+
+def hybrid_pin_slews(corner, net_pf, run_dir):
+    """OpenSTA on tests/cases/buf_drives_hybrid.v: {pin: (rise, fall) slew ns} at the hybrid's inputs,
+    each driven by uca12t_buf_2 alone from the slowest input transition of its table, with `net_pf`
+    more on each net; and the max_slew violators."""
+    lib = liberty_path(LIB_DIR, corner)
+    slowest = read_liberty(lib).cells[f"{T.LIB}_buf_2"].pins["X"].timing("A").tables["rise_transition"].index_1[-1]
+    out = sta.run_script(CASES / "buf_drives_hybrid.tcl", run_dir, {
+        "LIBERTY": lib, "VERILOG": CASES / "buf_drives_hybrid.v", "INPUT_SLEW_NS": f"{slowest:g}",
+        "NET_PF": f"{net_pf:g}"})
+    slews = {m[1]: (float(m[2]), float(m[3]))
+             for m in re.finditer(r"^adder/(\S+) \^ \S+:(\S+) v \S+:(\S+)$", out, re.M)}
+    violators = re.findall(r"^adder/(\S+) .*\(VIOLATED\)$", out, re.M)
+    return slews, violators
+
+
+@pytest.mark.parametrize("corner", list(T.CORNERS))
+@pytest.mark.parametrize("cell, net_pf, violated", [(HYBRID, 0.0, False), (HYBRID, NET_PAST_PF, True)])
+def test_hybrid_max_transition_is_what_sta_computes_for_its_driver(cell, corner, net_pf, violated, tmp_path):
+    """The hybrid's index_1 ends at (its inputs' max_transition is) the slowest transition OpenSTA
+    computes at its pins for uca12t_buf_2 alone (within the Liberty's 0.01 ps rounding): no max_slew
+    violation; 0.1 fF more on each net (a fanout beyond the named driver alone) is one."""
+    spec = by_name(cell)
+    assert spec.input_driver == f"{T.LIB}_buf_2"
+    library = read_liberty(liberty_path(LIB_DIR, corner)).cells[cell]
+    limit = library.pins[spec.pins_of("OUTPUT")[0]].timings[0].tables["cell_rise"].index_1[-1]
+    slews, violators = hybrid_pin_slews(corner, net_pf, tmp_path)
+    assert sorted(slews) == sorted(spec.pins_of("INPUT"))
+    assert {library.pins[p].max_transition for p in slews} == {limit}
+    slowest = max(max(pair) for pair in slews.values())
+    if violated:
+        assert slowest > limit and violators
+    else:
+        assert limit - 0.00002 <= slowest <= limit and violators == []
+
+
+def test_pin_charge_is_the_largest_up_to_the_slowest_edge_the_tables_cover():
+    """A driven pin's charge: the largest over its edges no slower than max_transition, linear in
+    the pin transition between them (the saturated fast end dropped, as in the tables)."""
+    pin = np.array([0.020, 0.019, 0.040, 0.080])           # the second edge is no slower at the pin
+    charge = np.array([9.0, 5.0, 6.0, 8.0])
+    assert ch.largest_up_to(pin, charge, 0.060) == pytest.approx(7.0)
+    assert ch.largest_up_to(pin, charge, 0.0295) == pytest.approx(5.5)
+    assert ch.largest_up_to(pin, np.array([9.0, 5.0, 8.0, 6.0]), 0.060) == pytest.approx(8.0)
 
 
 @pytest.mark.parametrize("corner", list(T.CORNERS))

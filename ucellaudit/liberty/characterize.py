@@ -11,9 +11,13 @@ output's 50 %; transition 20-80 % of the supply; input ramps are linear and give
 time (slew_derate_from_library 1.0).
 
 Cells with an input driver (CellSpec.input_driver, the pass-transistor adder): every input is driven
-by that driver's extracted netlist, whose own input takes the ramps; index_1 is the transition
-measured at the cell's pin, and every figure is re-gridded onto index_1 by linear interpolation in
-that transition (clamped below the fastest transition the driver makes).
+by that driver's extracted netlist, whose own input takes the ramps, and slower pin edges come from
+extra capacitance on the pin net (the driving net's other fanout, Sweep.nets); index_1 is the
+transition measured at the cell's pin, and every figure is re-gridded onto index_1 by linear
+interpolation in that transition (clamped below the fastest transition the driver makes).
+index_1 ends at the transition OpenSTA computes at the pin from the driver's own tables at the
+pin's declared capacitance (sta_pin_transition), so that every transition STA derives for the
+named driver lies inside the tables.
 
 Tables per (related pin, output, sense) hold the maximum over the side-input states of that sense,
 every state simulated at every grid point.  What each entry means (energies, capacitances, leakage)
@@ -58,27 +62,41 @@ class LoadClass:
 @dataclass(frozen=True)
 class Sweep:
     """How a cell is swept: its input ramps (20-80 % ns: index_1, or its input driver's ramps), its
-    loads (index_2; the last is max_capacitance) and its load classes (one deck each per corner)."""
+    loads (index_2; the last is max_capacitance) and its load classes (one deck each per corner);
+    for a cell with an input driver, `nets`: extra capacitances (pF) on the pin net, an instance
+    each besides the one without, every instance taking every ramp."""
     ramps: tuple
     loads: tuple
     classes: tuple
+    nets: tuple = ()
+
+    @property
+    def settings(self) -> list[tuple]:
+        """(ramp, extra pin-net pF) of every input edge: each ramp without extra capacitance, then
+        with each of `nets` (a driven cell's pin edges slow down along them)."""
+        return [(r, n) for n in (0.0,) + self.nets for r in self.ramps]
 
 
 # The small cells (inverter, buffer) in one deck: finest step, longest window.
 SWEEP = Sweep(SLEWS_NS, LOADS_PF, (LoadClass(0.05, 4.2e-9, 2.5e-12),))
 # Larger cells in decks per load class, tuned to their extracted netlists' transitions (steps) and
 # settling (windows) at both corners, with some margin; the checks below guard every deck.  The
-# hybrid adder: its outputs are its inputs' load (see the pin capacitance), so they stop at 10 fF,
-# and its pass-transistor outputs settle slowly; uca12t_buf_2 makes nearly the same pin edge for
-# any ramp up to 0.23 ns, so its ramps skip 0.035, 0.09 and 0.23.
+# hybrid adder: its outputs are its inputs' load (see the pin capacitance), so they stop at
+# HYBRID_MAX_PF, one small gate, and its pass-transistor outputs settle slowly, the more so on slow
+# pin edges.  Its pin edges: uca12t_buf_2 fed by a 0.01 ns ramp, the pin net carrying 0 to 46 fF
+# besides (falling 0.026 to 0.12 ns at tt, 0.037 to 0.18 ns at ss), past the transition STA computes
+# for uca12t_buf_2 at the pins' declared capacitance in every state and load.  At the same pin
+# transition, buf_2 fed by its 0.1 to 1.5 ns ramps gives delays within +1.7 % and -14 % of this
+# family's (tt, 3.9 fF): the tables are not optimistic for slower driver inputs.
+HYBRID_MAX_PF = 0.003
 SWEEPS = {
     f"{T.LIB}_fa_1": Sweep(SLEWS_NS, LOADS_PF, (LoadClass(0.0025, 1.05e-9, 5e-12), LoadClass(0.012, 1.75e-9, 8e-12),
                                                  LoadClass(0.05, 5.8e-9, 20e-12))),
-    f"{T.LIB}_fa16_1": Sweep((0.01, 0.43, 0.8, 1.5), (0.0005, 0.001, 0.002, 0.0035, 0.006, 0.01),
-                             (LoadClass(0.001, 3.0e-9, 5e-12), LoadClass(0.0035, 3.5e-9, 6e-12),
-                              LoadClass(0.01, 5.0e-9, 8e-12))),
+    f"{T.LIB}_fa16_1": Sweep((0.01,), (0.0005, 0.001, 0.0018, HYBRID_MAX_PF), (LoadClass(HYBRID_MAX_PF, 4.0e-9, 5e-12),),
+                             nets=(0.010, 0.024, 0.046)),
 }
 DRIVEN_SLEWS = 5               # index_1 points of a cell with an input driver, geometric over the pin's range
+MAX_TRANSITION_ROUNDS = 10     # rounds that settle a driven cell's max_transition and pin capacitance
 CAP_SLEW = 1                   # input capacitance of cells without a driver: the edge of SLEWS_NS[1] ...
 CAP_LOAD = 1                   # ... with the outputs at LOADS_PF[1]
 SETTLED_TRANSITIONS = 5        # a window runs on for at least 5 output transitions past the output's 50 %
@@ -87,6 +105,7 @@ SETTLED_TRANSITIONS = 5        # a window runs on for at least 5 output transiti
 # the comparison of two Liberty files treats as equal (reader.py).
 STEP_ERROR = 0.5
 STEP_TOLERANCE = (0.01, 0.5e-12)
+GMIN_S = 1e-15                 # ngspice gmin of every deck
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -208,15 +227,22 @@ def when(state: dict) -> str:
 
 @dataclass(frozen=True)
 class Stimulus:
-    """One instance of the cell: `pin` swept with the other inputs at `side`, every output at loads[load]."""
+    """One instance of the cell: `pin` swept with the other inputs at `side`, every output at
+    loads[load]; for a driven cell, the pin net carries nets[net - 1] besides (net 0: nothing)."""
     pin: str
     side: tuple
     moved: tuple                 # ((output, follows), ...)
     load: int
+    net: int = 0
 
     @property
     def key(self):
-        return f"{self.pin}{''.join(str(v) for _, v in self.side)}l{self.load}".lower()
+        net = f"n{self.net}" if self.net else ""
+        return f"{self.pin}{''.join(str(v) for _, v in self.side)}l{self.load}{net}".lower()
+
+    def setting(self, edge, sweep: Sweep) -> int:
+        """The index in Sweep.settings of this instance's edge."""
+        return self.net * len(sweep.ramps) + edge.ramp
 
 
 @dataclass(frozen=True)
@@ -261,20 +287,23 @@ class Deck:
 
     @property
     def name(self) -> str:
-        return f"loads_to_{self.load_class.max_pf:g}pF"
+        net = self.stimuli[0].net
+        return f"loads_to_{self.load_class.max_pf:g}pF" + (f"_net_{self.sweep.nets[net - 1]:g}pF" if net else "")
 
 
 def decks_of(spec, corner: bench.Corner) -> list[Deck]:
-    """The decks of a cell at a corner, one per load class; the first also holds the leakage states."""
+    """The decks of a cell at a corner, one per load class and extra pin-net capacitance (ngspice's
+    cost grows faster than its instances); the first also holds the leakage states."""
     sweep = sweep_of(spec.name)
     states = side_states(spec)
-    stimuli = [Stimulus(pin, side, tuple(moved.items()), j) for j in range(len(sweep.loads))
-               for pin in spec.pins_of("INPUT") for side, moved in states[pin]]
+    stimuli = [Stimulus(pin, side, tuple(moved.items()), j, net) for net in range(len(sweep.nets) + 1)
+               for j in range(len(sweep.loads)) for pin in spec.pins_of("INPUT") for side, moved in states[pin]]
     decks, low = [], 0.0
     for load_class in sweep.classes:
-        mine = tuple(s for s in stimuli if low < sweep.loads[s.load] <= load_class.max_pf)
-        if mine:
-            decks.append(Deck(spec, corner, load_class, mine, leakage=not decks))
+        for net in range(len(sweep.nets) + 1):
+            mine = tuple(s for s in stimuli if low < sweep.loads[s.load] <= load_class.max_pf and s.net == net)
+            if mine:
+                decks.append(Deck(spec, corner, load_class, mine, leakage=not decks))
         low = load_class.max_pf
     if sweep.loads[-1] > low:
         raise AuditError(f"{spec.name}: load {sweep.loads[-1]} pF lies beyond its last load class ({low} pF)")
@@ -288,6 +317,8 @@ def deck_text(deck: Deck, netlists: dict) -> str:
     cell = netlists[spec.name]
     used = [cell] + ([netlists[driver]] if driver else [])
     lines = bench.deck_head(f"{spec.name} characterization, loads to {deck.load_class.max_pf:g} pF", deck.corner, used)
+    lines += ["* ngspice's default gmin (1e-12 S across every junction) draws 1.8 pA at 1.8 V, more than an",
+              "* off nfet leaks; the leakage states need it far smaller", f".option gmin={GMIN_S:g}"]
     ramps = [(e.start_s, sweep.ramps[e.ramp], e.rising) for e in edges]
     for s in deck.stimuli:
         k = s.key
@@ -301,6 +332,8 @@ def deck_text(deck: Deck, netlists: dict) -> str:
         if driver:
             lines.append(bench.instance(f"d{k}", netlists[driver], {"A": f"in{k}", "X": f"d{k}"}))
             lines.append(f"Vs{k} d{k} {pin_node} DC 0")
+            if s.net:
+                lines.append(f"Cn{k} d{k} 0 {sweep.nets[s.net - 1]:g}p")
             lines.append(bench.edge_source(k, f"in{k}", ramps, vdd))
             charge_source = f"s{k}"
         else:
@@ -355,7 +388,8 @@ def check_edge(where: str, edge: Edge, step: float, cross: float, transition: fl
 
 
 def event_figures(result: DeckResult) -> dict:
-    """{(pin, side, input rising, load index): {quantity: array over the sweep's ramps}} of one deck.
+    """{(pin, side, input rising, load index): {quantity: {setting: value}}} of one deck, a setting
+    being an index into the sweep's settings (its ramps, for cells without a driver).
 
     Quantities: delay_<out> and transition_<out> (ns); energy (pJ: the VPWR energy less C_load Vdd^2
     for each output that rises); charge (pC into the pin); pin_transition (ns, input-driver cells)."""
@@ -365,67 +399,147 @@ def event_figures(result: DeckResult) -> dict:
     for s in deck.stimuli:
         load = sweep.loads[s.load]
         for rising in (True, False):
-            figures = {q: np.zeros(len(sweep.ramps)) for q in ("energy", "charge", "pin_transition")}
-            for output, _ in s.moved:
-                figures[f"delay_{output}"] = np.zeros(len(sweep.ramps))
-                figures[f"transition_{output}"] = np.zeros(len(sweep.ramps))
+            figures = out.setdefault((s.pin, s.side, rising, s.load), {})
             for e in [e for e in deck.edges if e.rising == rising]:
-                m = f"{s.key}{e.tag}"
+                m, setting = f"{s.key}{e.tag}", s.setting(e, sweep)
                 energy = -vdd * meas[f"e{m}"]
                 for output, follows in s.moved:
                     o = output.lower()
                     cross, transition = meas[f"x{o}{m}"], meas[f"t{o}{m}"]
                     check_edge(f"{deck.spec.name} {deck.corner.name} {s.pin} {dict(s.side)} {e.tag} "
-                                f"load {load:g} pF {output}", e, deck.load_class.max_step_s, cross, transition)
-                    figures[f"delay_{output}"][e.ramp] = (cross - meas[f"x{m}"]) * 1e9
-                    figures[f"transition_{output}"][e.ramp] = transition * 1e9
+                               f"load {load:g} pF net {s.net} {output}", e, deck.load_class.max_step_s, cross, transition)
+                    figures.setdefault(f"delay_{output}", {})[setting] = (cross - meas[f"x{m}"]) * 1e9
+                    figures.setdefault(f"transition_{output}", {})[setting] = transition * 1e9
                     if rising == follows:
                         energy -= load * 1e-12 * vdd * vdd
-                figures["energy"][e.ramp] = energy * 1e12
-                figures["charge"][e.ramp] = meas[f"q{m}"] * 1e12
+                figures.setdefault("energy", {})[setting] = energy * 1e12
+                figures.setdefault("charge", {})[setting] = meas[f"q{m}"] * 1e12
                 if deck.spec.input_driver:
-                    figures["pin_transition"][e.ramp] = meas[f"tp{m}"] * 1e9
-            out[(s.pin, s.side, rising, s.load)] = figures
+                    figures.setdefault("pin_transition", {})[setting] = meas[f"tp{m}"] * 1e9
     return out
 
 
-def driven_slews(events: dict) -> tuple:
+def merged_events(results: list, settings: int) -> dict:
+    """The events of a cell's decks, every quantity an array over the `settings` settings."""
+    merged = {}
+    for result in results:
+        for event, figures in event_figures(result).items():
+            mine = merged.setdefault(event, {})
+            for quantity, values in figures.items():
+                mine.setdefault(quantity, {}).update(values)
+    for event, figures in merged.items():
+        for quantity, values in figures.items():
+            if sorted(values) != list(range(settings)):
+                raise AuditError(f"{event}: {quantity} measured at settings {sorted(values)} of {settings}")
+            figures[quantity] = np.array([values[k] for k in range(settings)])
+    return merged
+
+
+def sta_pin_transition(driver, capacitance: dict) -> float:
+    """The slowest transition OpenSTA computes at a pin of `capacitance` ({'rise_capacitance',
+    'fall_capacitance'} pF) driven by `driver` (CellTiming) alone: its rise_transition and
+    fall_transition tables at that load (linear in the load, as the values are written), over every
+    input transition of its index_1."""
+    worst = 0.0
+    for arc in driver.arcs:
+        for table, kind in (("rise_transition", "rise_capacitance"), ("fall_transition", "fall_capacitance")):
+            load = round(capacitance[kind], 6)
+            if not driver.loads[0] <= load <= driver.loads[-1]:
+                raise AuditError(f"{driver.cell}: a {load} pF pin lies outside its index_2")
+            for row in arc.tables[table]:
+                worst = max(worst, float(np.interp(load, driver.loads, np.round(row, 5))))
+    return worst
+
+
+def driven_max_transition(spec, corner: bench.Corner, events: dict, driver) -> tuple[float, dict]:
+    """(the end of a driven cell's index_1 in ns, its pin capacitances): the slowest transition STA
+    computes at its pins for `driver`, their capacitance the largest charge over the pin edges up to
+    that transition.  From every simulated edge down, the two settle on their largest consistent
+    pair within MAX_TRANSITION_ROUNDS rounds (the charge barely grows with the pin transition)."""
+    slowest = np.inf
+    for _ in range(MAX_TRANSITION_ROUNDS):
+        capacitance = pin_capacitance(spec, corner, events, slowest)
+        new = max(sta_pin_transition(driver, capacitance[pin]) for pin in spec.pins_of("INPUT"))
+        if abs(new - slowest) < 0.5e-6:
+            return new, capacitance
+        slowest = new
+    raise AuditError(f"{spec.name} {corner.name}: max_transition and pin capacitance still move after "
+                     f"{MAX_TRANSITION_ROUNDS} rounds")
+
+
+def driven_slews(events: dict, slowest: float) -> tuple:
     """index_1 of an input-driver cell: DRIVEN_SLEWS points, geometric, from the fastest pin transition
-    of any event to the slowest transition that every event reaches (rounded to 0.01 ps)."""
+    of any event to `slowest` (rounded up to 0.01 ps)."""
     fastest = min(f["pin_transition"].min() for f in events.values())
-    slowest = min(f["pin_transition"].max() for f in events.values())
     if slowest <= fastest * 1.05:
-        raise AuditError(f"the input driver's transitions span only {fastest:.5f}-{slowest:.5f} ns")
-    return tuple(round(float(x), 5) for x in np.geomspace(fastest, slowest, DRIVEN_SLEWS))
+        raise AuditError(f"the pin transitions span only {fastest:.5f}-{slowest:.5f} ns")
+    slews = [round(float(x), 5) for x in np.geomspace(fastest, slowest, DRIVEN_SLEWS)]
+    return tuple(slews[:-1] + [np.ceil(slowest * 1e5 - 1e-6) / 1e5])
 
 
-def regrid(pin_transitions: np.ndarray, values: np.ndarray, slews) -> np.ndarray:
-    """Values at the pin transitions `slews`: linear in the pin transition between the driver's ramps,
-    held at the fastest transition's value below it; ramps whose transition does not grow past the
-    previous one's (the driver's saturated fast end) are dropped."""
+def _chain(pin_transitions: np.ndarray, values: np.ndarray) -> tuple[list, list]:
+    """The settings from the fastest pin transition on, each kept only if its transition grows past
+    the previous one's (dropping the driver's saturated fast end): (transitions, values)."""
     first = int(np.argmin(pin_transitions))
     xs, ys = [pin_transitions[first]], [values[first]]
     for x, y in zip(pin_transitions[first + 1:], values[first + 1:]):
         if x > xs[-1]:
             xs.append(x)
             ys.append(y)
+    return xs, ys
+
+
+def regrid(pin_transitions: np.ndarray, values: np.ndarray, slews) -> np.ndarray:
+    """Values at the pin transitions `slews`: linear in the pin transition between the driver's
+    settings (_chain), held at the fastest transition's value below it."""
+    xs, ys = _chain(pin_transitions, values)
     if slews[-1] > xs[-1] + 0.5e-5:
         raise AuditError(f"index_1 {slews[-1]} ns lies beyond the slowest pin transition {xs[-1]:.5f} ns")
     return np.interp(slews, xs, ys)
 
 
-def fold(spec, corner: bench.Corner, results: list) -> CellTiming:
-    """Tables, capacitances and leakage of one cell at one corner from its decks' measurements."""
-    events = {}
-    for result in results:
-        events.update(event_figures(result))
-    sweep, driver = sweep_of(spec.name), spec.input_driver
-    if driver:
-        slews = driven_slews(events)
+def largest_up_to(pin_transitions: np.ndarray, values: np.ndarray, slowest: float) -> float:
+    """The largest value over the pin edges no slower than `slowest`, linear in the pin transition
+    between the driver's settings (_chain), as the tables are."""
+    xs, ys = _chain(pin_transitions, values)
+    return float(max([y for x, y in zip(xs, ys) if x <= slowest] + [np.interp(slowest, xs, ys)]))
+
+
+def pin_capacitance(spec, corner: bench.Corner, events: dict, slowest: float = np.inf) -> dict:
+    """{input pin: {'capacitance', 'rise_capacitance', 'fall_capacitance'}} pF.  With an input driver:
+    the largest charge it delivers into the pin over an edge, over the side-input states and the pin
+    edges up to `slowest` ns (largest_up_to), outputs at max_capacitance; `capacitance` the larger of
+    rise and fall.  Without: the edge of SLEWS_NS[CAP_SLEW] at the first state, outputs at
+    LOADS_PF[CAP_LOAD]; `capacitance` their mean."""
+    states, last = side_states(spec), len(sweep_of(spec.name).loads) - 1
+    capacitance = {}
+    for pin in spec.pins_of("INPUT"):
+        if spec.input_driver:
+            charge = {rising: max(largest_up_to(f["pin_transition"], np.abs(f["charge"]), slowest)
+                                  for f in (events[(pin, side, rising, last)] for side, _ in states[pin]))
+                      for rising in (True, False)}
+        else:
+            side = states[pin][0][0]
+            charge = {rising: abs(events[(pin, side, rising, CAP_LOAD)]["charge"][CAP_SLEW]) for rising in (True, False)}
+        rise, fall = charge[True] / corner.volts, charge[False] / corner.volts
+        capacitance[pin] = {"capacitance": max(rise, fall) if spec.input_driver else (rise + fall) / 2,
+                            "rise_capacitance": rise, "fall_capacitance": fall}
+    return capacitance
+
+
+def fold(spec, corner: bench.Corner, results: list, driver=None) -> CellTiming:
+    """Tables, capacitances and leakage of one cell at one corner from its decks' measurements;
+    `driver`: the CellTiming of its input driver at that corner, if it has one."""
+    sweep = sweep_of(spec.name)
+    events = merged_events(results, len(sweep.settings))
+    if spec.input_driver:
+        slowest, capacitance = driven_max_transition(spec, corner, events, driver)
+        slews = driven_slews(events, slowest)
         for figures in events.values():
             for q in [q for q in figures if q not in ("pin_transition", "charge")]:
                 figures[q] = regrid(figures["pin_transition"], figures[q], slews)
     else:
+        capacitance = pin_capacitance(spec, corner, events)
         slews = sweep.ramps
     shape = (len(slews), len(sweep.loads))
 
@@ -455,24 +569,10 @@ def fold(spec, corner: bench.Corner, results: list) -> CellTiming:
                                                    for side, follows in moving])
                           for out_rising, kind in ((True, "rise_power"), (False, "fall_power"))}
                 powers.append(PowerTables(pin, output, tables))
-    capacitance = {}
-    for pin in spec.pins_of("INPUT"):
-        if driver:
-            # the largest charge over the side states and the driver's ramps, outputs at max_capacitance
-            last = len(sweep.loads) - 1
-            charge = {rising: max(np.abs(events[(pin, side, rising, last)]["charge"]).max()
-                                  for side, _ in states[pin]) for rising in (True, False)}
-        else:
-            side = states[pin][0][0]
-            charge = {rising: abs(events[(pin, side, rising, CAP_LOAD)]["charge"][CAP_SLEW])
-                      for rising in (True, False)}
-        rise, fall = charge[True] / corner.volts, charge[False] / corner.volts
-        capacitance[pin] = {"capacitance": max(rise, fall) if driver else (rise + fall) / 2,
-                            "rise_capacitance": rise, "fall_capacitance": fall}
     meas = next(r.meas for r in results if r.deck.leakage)
     leakage = {when(state): -corner.volts * meas["lk" + "".join(str(v) for v in state.values())] * 1e9
                for state in input_states(spec)}
-    return CellTiming(spec.name, tuple(slews), sweep.loads, capacitance, arcs, powers, leakage, driver,
+    return CellTiming(spec.name, tuple(slews), sweep.loads, capacitance, arcs, powers, leakage, spec.input_driver,
                       sum(r.seconds for r in results))
 
 
@@ -492,9 +592,13 @@ def characterize_library(gds_dir: Path, run_dir: Path, corners=None, cells=None)
 
 
 def characterize(specs, netlists: dict, corners, run_dir: Path) -> dict:
-    """Run the decks of `specs` at `corners` on `netlists` ({cell: CellNetlist}, drivers included)."""
+    """Run the decks of `specs` at `corners` on `netlists` ({cell: CellNetlist}, drivers included).
+    An input driver is characterized too (its tables set a driven cell's index_1), but only `specs`
+    are returned."""
     version = bench.ngspice_version(run_dir)
-    jobs = [(spec, corner, deck) for corner in corners for spec in specs for deck in decks_of(spec, corner)]
+    names = [s.name for s in specs]
+    simulated = [by_name(n) for n in dict.fromkeys([s.input_driver for s in specs if s.input_driver] + names)]
+    jobs = [(spec, corner, deck) for corner in corners for spec in simulated for deck in decks_of(spec, corner)]
     order = sorted(range(len(jobs)), key=lambda n: -_cost(jobs[n][2], netlists))
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), cores()))) as pool:
         futures = {n: pool.submit(run_deck, jobs[n][2], netlists, run_dir / jobs[n][0].name / jobs[n][1].name
@@ -502,10 +606,11 @@ def characterize(specs, netlists: dict, corners, run_dir: Path) -> dict:
         results = [futures[n].result() for n in range(len(jobs))]
     out = {}
     for corner in corners:
-        timings = []
-        for spec in specs:
+        folded = {}
+        for spec in simulated:           # drivers first
             mine = [r for (s, c, _), r in zip(jobs, results) if s is spec and c == corner]
-            timings.append(fold(spec, corner, mine))
+            folded[spec.name] = fold(spec, corner, mine, folded.get(spec.input_driver))
+        timings = [folded[n] for n in names]
         out[corner.name] = LibraryTiming(corner, timings, version, seconds={t.cell: t.seconds for t in timings})
     return out
 

@@ -60,6 +60,7 @@ class Pin:
     function: str | None = None
     timings: list = field(default_factory=list)
     internal_powers: list = field(default_factory=list)
+    max_transition: float | None = None                # ns
 
     @property
     def capacitance(self) -> float | None:
@@ -169,7 +170,7 @@ def _pin(p, templates, cell) -> Pin:
         powers.append(InternalPower(related, _tables(g, POWER_KINDS, templates, f"{where} internal_power from {related}")))
     capacitances = {k: v for k in CAPACITANCES if (v := _optional_number(p, k)) is not None}
     return Pin(name, _text(direction), capacitances, _text(function) if function is not None else None,
-               timings, powers)
+               timings, powers, _optional_number(p, "max_transition"))
 
 
 def _cell(g, templates) -> Cell:
@@ -230,7 +231,7 @@ def _close(a: float, b: float, floor: float) -> bool:
 
 def compare(committed: Library, fresh: Library, cells=None) -> list[str]:
     """Figures that differ by more than 1 % or an absolute floor, whichever is larger (0.5 ps for
-    times, 0.01 fF for capacitances and loads, 0.01 fJ for internal energies, 0.1 pW for leakage;
+    times and max_transition, 0.01 fF for capacitances and loads, 0.01 fJ for internal energies, 0.1 pW for leakage;
     1 % alone for areas); and any cell, pin, timing group (per related pin and sense), power
     group, leakage state or table present in one library only.  `cells`: compare only these."""
     out = []
@@ -284,6 +285,7 @@ def compare(committed: Library, fresh: Library, cells=None) -> list[str]:
                 out.append(f"{where}: direction/function {pa.direction} {pa.function} vs {pb.direction} {pb.function}")
             for kind in CAPACITANCES:
                 figure(f"{where} {kind}", pa.capacitances.get(kind), pb.capacitances.get(kind), ABS_TOL_PF)
+            figure(f"{where} max_transition", pa.max_transition, pb.max_transition, ABS_TOL_NS)
             ta = {(t.related_pin, t.sense): t for t in pa.timings}
             tb = {(t.related_pin, t.sense): t for t in pb.timings}
             if len(ta) != len(pa.timings) or len(tb) != len(pb.timings):

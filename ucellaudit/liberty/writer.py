@@ -4,6 +4,7 @@ Fixed number formats (time and transition %.5f ns, capacitance %.6f pF, energy %
 %.6f nW) make the text a function of the figures alone, so a committed file and a regenerated one
 compare figure by figure.
 """
+import textwrap
 from pathlib import Path
 
 from ..cells import CELLS
@@ -38,23 +39,33 @@ def liberty_path(lib_dir: Path, corner: str) -> Path:
 def _driven_notes(timing: LibraryTiming) -> list[str]:
     lines = []
     for c in [c for c in timing.cells if c.driver]:
-        ramps = ", ".join(f"{x:g}" for x in ch.sweep_of(c.cell).ramps)
-        lines += [
-            f" * {c.cell}: tables hold for inputs driven by {c.driver} or a stronger driver, with both",
-            " * outputs at index_2.  Its inputs conduct to its outputs: each input is driven by the",
-            f" * extracted netlist of {c.driver}, whose input takes ramps of {ramps} ns; index_1 is the",
-            " * 20-80 % transition measured at the cell's pin, delays run from that pin's 50 %, and each",
-            " * figure is interpolated linearly in the pin transition between the ramps; below the fastest",
-            " * transition the driver makes (at a given load and state) a table holds the value at that",
-            " * transition (clamped).  index_1 ends at the slowest transition that every state and load",
-            " * reaches: the pins' max_transition.  Since both outputs are charged through the same input",
-            " * pins, each output's delay also grows with the other's load.  Its internal_power counts its",
-            " * own VPWR only, not the driver's supply.  Pin capacitance (capacitance, rise_capacitance,",
-            " * fall_capacitance): the largest charge the driver delivers into the pin over an edge /",
-            " * supply, over the side-input states and the ramps, every output at max_capacitance",
-            f" * ({pf(c.loads[-1])} pF); capacitance is the larger of rise and fall, so upstream delays are",
-            " * never optimistic.",
-        ]
+        sweep = ch.sweep_of(c.cell)
+        ramps = ", ".join(f"{x:g}" for x in sweep.ramps)
+        nets = ", ".join(f"{x:g}" for x in sweep.nets)
+        text = (
+            f"{c.cell}: tables hold for inputs driven by {c.driver} or a stronger driver, with both outputs "
+            "at index_2 (each output's delay also grows with the other's load: both are charged through the "
+            f"same input pins).  Its inputs conduct to its outputs: each input is driven by the extracted "
+            f"netlist of {c.driver}, whose input takes {ramps} ns ramps, the pin net carrying nothing else or "
+            f"{nets} pF (the driving net's other fanout) to make slower pin edges.  index_1 is the 20-80 % "
+            "transition measured at the cell's pin, delays run from that pin's 50 %, and each figure is "
+            "interpolated linearly in the pin transition between these edges; below the fastest pin "
+            "transition of a state and load a table holds its value there (clamped).  Pin edges of "
+            f"{c.driver} fed by slower ramps are not tabled apart: at the same pin transition they give "
+            "shorter delays (by up to 14 % at tt), so the tables are not optimistic for them.  index_1 ends "
+            "at, and the inputs' max_transition is, the slowest transition OpenSTA computes at any of its "
+            f"input pins from the {c.driver} tables in this file, at that pin's rise_capacitance (rising) or "
+            "fall_capacitance (falling) and every input transition of their index_1: "
+            f"{ns(c.slews[-1])} ns.  Its internal_power counts its own VPWR only, not the driver's supply.  "
+            "Pin capacitance (capacitance, rise_capacitance, fall_capacitance): the largest charge the "
+            "driver delivers into the pin over an edge / supply, over the side-input states and the pin "
+            "edges up to max_transition (linear in the pin transition between the edges above), every "
+            f"output at max_capacitance ({pf(c.loads[-1])} pF); capacitance is the larger of rise and fall, "
+            f"so upstream delays are never optimistic.  max_capacitance {pf(c.loads[-1])} pF: an output drives "
+            "one small gate (our inverter's and buffer's inputs take under 3 fF); more load takes a buffer, "
+            "since every fF on the outputs adds about 1 fF to the input pins' capacitance, and so to the "
+            "delays upstream.")
+        lines += [" * " + line for line in textwrap.wrap(text, 95)]
     return lines
 
 
@@ -70,9 +81,10 @@ def _header(timing: LibraryTiming) -> list[str]:
         " * coupling C on pin nets twice (upstream issue 550).",
         f" * Simulator: {timing.ngspice_version}, one thread; models $PDK_ROOT/{T.KIT}/libs.tech/combined/"
         f"sky130.lib.spice section {c.section}; {c.volts:.2f} V, {c.celsius:.1f} C.",
-        " * Largest time step and edge window per cell and load class (characterize.py); each deck is",
-        " * checked: every output settles in its window, and the step reads its transition within 1 % or",
-        " * 0.5 ps.",
+        f" * ngspice option gmin {ch.GMIN_S:g} S: its default, 1e-12 S across every junction, draws more",
+        " * than an off nfet leaks.  Largest time step and edge window per cell and load class",
+        " * (characterize.py); each deck is checked: every output settles in its window, and the step",
+        " * reads its transition within 1 % or 0.5 ps.",
         " * Delay: input 50 % to output 50 %.  Transition: 20-80 % of the supply; input ramps are",
         " * linear and given by their 20-80 % time (slew_derate_from_library 1.0).  Every output of the",
         " * cell carries the same load, index_2, while an input moves.",

@@ -21,7 +21,10 @@ Measured with numpy on the `wrdata` output:
   buffers and the ideal ramps);
 - leakage: VPWR current x supply in a separate .op per input state, mean of the 8 states.
 The same arcs go through OpenSTA on the Liberty (ours and the kit's) with the structural netlist
-benches/fa_bench.v; every STA delay must lie within STA_TOLERANCE of the bench's.
+benches/fa_bench.v.  The bench's figures are compared with STA's delays through the same arcs
+(sta_agreement): per adder, input and output edge, the worst delay from the last buffer's input
+against STA's last buffer plus adder arc; and CIN -> COUT pin to pin against the Liberty arc at the
+pin transition and load STA computes.  Each must lie within STA_TOLERANCE of the bench's figure.
 """
 import argparse
 import re
@@ -62,7 +65,7 @@ SOURCE_SLEW_NS = 0.1                     # 20-80 % time of the ideal ramps in fr
 # 20 ps largest step: against a 5 ps run of the extracted cells (tt and ss), every delay within 3.5 ps
 # (the goals' worst delay and carry within 1.5 ps) and every energy within 0.5 %, at a third of its time.
 TRAN_STEP_S, TRAN_MAX_STEP_S = 1e-12, 20e-12
-STA_TOLERANCE = 0.20                     # |STA - bench| / bench, each arc and edge
+STA_TOLERANCE = 0.20                     # |STA - bench| / bench, each figure
 GOALS = {"energy": 0.9, "worst delay": 0.65, "carry rise": 0.35, "carry fall": 0.35}   # hybrid / kit fa_1
 
 
@@ -223,7 +226,6 @@ class AdderFigures:
     leakage_w: float = 0.0
     area_um2: float = 0.0
     unsettled: list = field(default_factory=list)   # (window, output, volts)
-    buffer_delays: dict = field(default_factory=dict)   # (pin, stage, rising) -> [s, per single-input change]
 
     def delay(self, output: str, how: str = "worst", reference: str = "from_last_s") -> float:
         values = [getattr(d, reference) for d in self.delays if output in (d.output, "any")]
@@ -275,8 +277,6 @@ def measure(data: dict, leakage: dict, corner: bench.Corner, states: list, areas
             edges = [crossings(t, data[f"v({net(adder, pin, i)})"], half, rising, t0, t1) for i in range(PIN + 1)]
             if not all(len(e) for e in edges):
                 raise AuditError(f"fa_bench {corner.name}: {adder} window {n}: the {pin} chain does not switch")
-            for stage in range(INPUT_CHAIN):
-                fig.buffer_delays.setdefault((pin, stage, rising), []).append(float(edges[stage + 1][0] - edges[stage][0]))
             for output in (o for o in OUTPUTS if was[o] != want[o]):
                 out = crossings(t, data[f"v({net(adder, output)})"], half, want[output] == 1, t0, t1)
                 if not len(out):
@@ -311,9 +311,10 @@ def areas() -> dict:
 
 @dataclass(frozen=True)
 class ArcAgreement:
+    """A bench figure beside STA's delay through the same arcs."""
     adder: str
-    instance: str                # e.g. hadder, hia2
-    arc: str                     # e.g. "A ^ -> SUM v (negative_unate)"
+    arc: str                     # e.g. "A ^ -> SUM v"
+    reference: str               # "from last buffer input" or "pin to pin"
     sta_s: float
     bench_s: float               # the bench's worst over the single-input changes making that edge
 
@@ -323,12 +324,12 @@ class ArcAgreement:
 
     @property
     def passed(self) -> bool:
-        return abs(self.error) <= STA_TOLERANCE
+        return abs(self.sta_s - self.bench_s) <= STA_TOLERANCE * self.bench_s * (1 + 1e-9)
 
     @property
     def library(self) -> str:
-        """Whose Liberty timed the arc: the kit's for its fa_1, ours for the rest."""
-        return "kit" if self.instance == f"{key('kit')}adder" else "ours"
+        """Whose Liberty timed the adder's arc: the kit's for its fa_1, ours for the rest."""
+        return "kit" if self.adder == "kit" else "ours"
 
 
 def liberty_files(corner: str) -> list[Path]:
@@ -341,19 +342,23 @@ def liberty_files(corner: str) -> list[Path]:
     return files
 
 
+def last_buffer(adder: str, pin: str) -> str:
+    """The instance of the last buffer in front of an adder pin (benches/fa_bench.v)."""
+    return f"{key(adder)}i{pin.lower()}{LAST}"
+
+
 def sta_arcs() -> list[tuple]:
-    """(adder, instance, from pin, to pin) of every input buffer and every adder arc."""
+    """(instance, from pin, to pin) of every last input buffer and every adder arc."""
     arcs = []
     for adder in ADDERS:
-        k = key(adder)
-        arcs += [(adder, f"{k}i{p.lower()}{s}", "A", "X") for p in INPUTS for s in range(INPUT_CHAIN)]
-        arcs += [(adder, f"{k}adder", p, o) for p in INPUTS for o in OUTPUTS]
+        arcs += [(last_buffer(adder, p), "A", "X") for p in INPUTS]
+        arcs += [(f"{key(adder)}adder", p, o) for p in INPUTS for o in OUTPUTS]
     return arcs
 
 
 def sta_delays(liberty: list, run_dir: Path) -> dict:
     """{(instance, from, to, sense, input rising, output rising): delay s} from OpenSTA's report_dcalc."""
-    pairs = " ".join(f"{inst}/{a} {inst}/{b}" for _, inst, a, b in sta_arcs())
+    pairs = " ".join(f"{inst}/{a} {inst}/{b}" for inst, a, b in sta_arcs())
     out = sta.run_script(BENCHES / "fa_bench_sta.tcl", run_dir, {
         "LIBERTY": " ".join(str(p) for p in liberty), "VERILOG": BENCHES / "fa_bench.v",
         "INPUT_SLEW_NS": f"{SOURCE_SLEW_NS:g}", "ARCS": pairs})
@@ -367,30 +372,38 @@ def sta_delays(liberty: list, run_dir: Path) -> dict:
             edge = (m.group(2) == "^", m.group(4) == "^")
         elif (m := re.match(r"Delay = (\S+)", line)) and arc and edge:
             delays[(*arc, sense, *edge)] = float(m.group(1)) * 1e-9
-    missing = [(i, a, b) for _, i, a, b in sta_arcs() if not any(k[:3] == (i, a, b) for k in delays)]
+    missing = [(i, a, b) for i, a, b in sta_arcs() if not any(k[:3] == (i, a, b) for k in delays)]
     if missing:
         raise AuditError(f"sta: no delay for {', '.join('/'.join(m) for m in missing)} (see {run_dir}/sta.log)")
     return delays
 
 
+def _edge(rising: bool) -> str:
+    return "^" if rising else "v"
+
+
 def sta_agreement(figures: dict, delays: dict) -> list[ArcAgreement]:
-    """Each STA delay beside the bench's worst delay of the same arc and edges (and, for a unate
-    arc of a non-unate pair, the same sense): buffers stage by stage, adders pin to pin."""
+    """The bench's figures beside STA through the same arcs: per adder, input and output edge, the
+    worst delay from the last buffer's input against STA's last buffer (A -> X, the input's edge)
+    plus the adder's arc of the sense the edges make; and CIN -> COUT pin to pin, rise and fall,
+    against the adder's arc alone (the Liberty at STA's pin transition and load)."""
     out = []
-    for (instance, a, b, sense, in_rise, out_rise), sta_s in delays.items():
-        adder = next(x for x in ADDERS if key(x) == instance[0])
-        fig = figures[adder]
-        label = f"{a} {'^' if in_rise else 'v'} -> {b} {'^' if out_rise else 'v'} ({sense})"
-        if instance.endswith("adder"):
-            follows = {"positive_unate": [True], "negative_unate": [False]}.get(sense, [True, False])
-            values = [d.pin_to_pin_s for d in fig.delays
-                      if (d.pin, d.output, d.input_rising, d.output_rising) == (a, b, in_rise, out_rise)
-                      and (d.input_rising == d.output_rising) in follows]
-        else:
-            pin, stage = instance[2:-1].upper(), int(instance[-1])
-            values = fig.buffer_delays.get((pin, stage, in_rise), [])
-        if values:
-            out.append(ArcAgreement(adder, instance, label, sta_s, max(values)))
+    for adder, fig in figures.items():
+        groups = {}
+        for d in fig.delays:
+            groups.setdefault((d.pin, d.output, d.input_rising, d.output_rising), []).append(d)
+        for (pin, output, in_rise, out_rise), mine in groups.items():
+            sense = "positive_unate" if in_rise == out_rise else "negative_unate"
+            adder_s = delays.get((f"{key(adder)}adder", pin, output, sense, in_rise, out_rise))
+            buffer_s = delays.get((last_buffer(adder, pin), "A", "X", "positive_unate", in_rise, in_rise))
+            if adder_s is None or buffer_s is None:
+                raise AuditError(f"sta: no delay of {adder} {pin} {_edge(in_rise)} -> {output} {_edge(out_rise)} "
+                                 f"({sense}) or of its last buffer")
+            arc = f"{pin} {_edge(in_rise)} -> {output} {_edge(out_rise)}"
+            out.append(ArcAgreement(adder, arc, "from last buffer input", buffer_s + adder_s,
+                                    max(d.from_last_s for d in mine)))
+            if (pin, output) == ("CIN", "COUT"):
+                out.append(ArcAgreement(adder, arc, "pin to pin", adder_s, max(d.pin_to_pin_s for d in mine)))
     return out
 
 
@@ -422,6 +435,8 @@ def run_corner(netlists: dict, corner: bench.Corner, run_dir: Path, cell_areas: 
     """Write and run the corner's deck, measure it, and run STA on the same arcs."""
     states = state_sequence(len(INPUTS))
     run_dir = Path(run_dir).resolve()
+    for data in ("bench.txt", "leakage.txt"):           # the deck appends to leakage.txt
+        (run_dir / data).unlink(missing_ok=True)
     start = time.monotonic()
     ngspice.simulate(bench_deck(netlists, corner, states), run_dir)
     seconds = time.monotonic() - start
@@ -518,9 +533,11 @@ def report_text(runs: dict) -> str:
              f"- Goals, hybrid / kit fa_1 at each corner: energy (adder + last buffers) <= {GOALS['energy']}, "
              f"worst delay <= {GOALS['worst delay']}, CIN -> COUT rise and fall each <= {GOALS['carry rise']}.",
              f"- STA: OpenSTA on library/lib/{T.LIB}__<corner>.lib and the kit's "
-             f"{T.KIT_REFERENCE_LIBRARY}__<corner>.lib (fa_1) with benches/fa_bench.v; every input buffer "
-             "stage and every adder arc and edge against the bench's worst of the same arc and edges "
-             f"(adders pin to pin); tolerance {STA_TOLERANCE * 100:.0f} %.", ""]
+             f"{T.KIT_REFERENCE_LIBRARY}__<corner>.lib (fa_1) with benches/fa_bench.v, its input ramps "
+             f"{SOURCE_SLEW_NS:g} ns.  Per adder, input and output edge, the bench's worst delay from the last "
+             "buffer's input against STA's last buffer plus adder arc (the arc of the sense the edges make); "
+             "and CIN -> COUT pin to pin against STA's adder arc alone (the Liberty at the pin transition and "
+             f"load STA computes).  Tolerance {STA_TOLERANCE * 100:.0f} % of the bench's figure.", ""]
     for corner, run in runs.items():
         settled = not any(f.unsettled for f in run.adders.values())
         lines += [f"## {corner}", "", *_markdown_table(("figure", *ADDERS, "hybrid/kit", "goal"), corner_rows(run)),
@@ -531,17 +548,22 @@ def report_text(runs: dict) -> str:
             if volts > 0.1 * T.CORNERS[corner][1]:
                 lines.append(f"- {adder}: largest single-input glitch {volts:.2f} V on {output}, "
                              f"{_change(states, window)}.")
-        groups = {"input buffers (our Liberty)": lambda x: not x.instance.endswith("adder")}
-        groups |= {f"{adder} adder ({'kit' if adder == 'kit' else 'our'} Liberty)":
-                   lambda x, k=f"{key(adder)}adder": x.instance == k for adder in ADDERS}
-        for group, member in groups.items():
-            mine = [x for x in run.agreement if member(x)]
+        for adder in ADDERS:
+            mine = [x for x in run.agreement if x.adder == adder]
             worst = max(mine, key=lambda x: abs(x.error))
-            lines.append(f"- STA against the bench, {group}: {len(mine)} arc edges, largest difference "
-                         f"{worst.error * 100:+.1f} % ({worst.instance} {worst.arc}), "
-                         f"{sum(not x.passed for x in mine)} beyond tolerance.")
+            lines.append(f"- STA against the bench, {adder} ({'kit' if adder == 'kit' else 'our'} Liberty): "
+                         f"{len(mine)} figures, largest difference {worst.error * 100:+.1f} % ({worst.arc}, "
+                         f"{worst.reference}), {sum(not x.passed for x in mine)} beyond tolerance.")
         lines.append("")
-    return "\n".join(lines)
+    lines += ["## STA against the bench, hybrid", "",
+              f"Delays in ps, bench / STA (difference); {len(runs)} corners.", ""]
+    rows = {}
+    for corner, run in runs.items():
+        for x in [x for x in run.agreement if x.adder == "hybrid"]:
+            rows.setdefault((x.reference, x.arc), []).append(
+                f"{_ps(x.bench_s)} / {_ps(x.sta_s)} ({x.error * 100:+.1f} %)")
+    lines += _markdown_table(("figure", "arc", *runs), [(ref, arc, *cells) for (ref, arc), cells in sorted(rows.items())])
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None) -> int:

@@ -20,12 +20,16 @@ Two ngspice runs per cell and corner, each instance with its own VPWR source:
   is Vdd * the VPWR current, cell_leakage_power their mean.
 A cell with an input driver (CellSpec.input_driver: the pass-transistor adder) has every input
 driven by that cell, itself fed by an ideal ramp of DRIVEN_RAMP_NS: its tables are indexed by the
-transition measured at the pin, so each instance is judged at its own measured pin transition.
-Its pin capacitance is the largest charge the driver delivers over the states, every output at
-max_capacitance, the driver's ramp its slowest in the Liberty (the pin conducts into the cell while
-it moves: the slower the edge, the more charge).  It also gets the driver claim: the delays through
-the named driver within CLAIM_TOLERANCE of the Liberty at the measured pin transition; through the
-weaker REPORTED_DRIVER (same ramp and load) the difference is only reported.
+transition measured at the pin, so each instance is judged at its own measured pin transition.  Its
+timing and power are judged on two sets of instances: the driver alone, and the driver with
+DRIVEN_NET_PF more on the pin net (the net's other fanout), whose slower pin edges reach the part of
+index_1 that only such edges give.  Its pin capacitance is the largest charge the driver delivers
+over the states and the pin edges up to the pin's max_transition, every output at max_capacitance:
+edges from the driver's fastest and slowest ramps in the Liberty and from the slowest with each of
+CAP_NETS_PF on the net, the charge taken linear in the measured pin transition between them.  It
+also gets the driver claim: the delays through the named driver alone within CLAIM_TOLERANCE of the
+Liberty at the measured pin transition; through the weaker REPORTED_DRIVER (same ramp and load) the
+difference is only reported.
 """
 import argparse
 import itertools
@@ -75,6 +79,10 @@ TOLERANCES = {
 }
 DRIVEN_RAMP_NS = 0.3                # a driven cell's point: its driver's input ramp (20-80 %), which puts
                                     # the pin transitions inside the hybrid's index_1 at both corners
+DRIVEN_NET_PF = 0.010               # and its second point: this much more on the pin net, which puts them
+                                    # in the upper half of index_1, short of max_transition
+CAP_NETS_PF = (0.010, 0.040)        # a driven pin's capacitance: pin-net capacitances whose edges reach past
+                                    # max_transition in every state at both corners
 CLAIM_TOLERANCE = 0.10              # delays through the named input driver within 10 % of the Liberty
 REPORTED_DRIVER = f"{T.LIB}_inv_1"  # a weaker driver: its difference is reported, not judged
 
@@ -118,6 +126,7 @@ class Probe:
     ramp_ns: float = 0.0         # 20-80 % time of the ideal ramp (on the pin, or on the driver's input)
     load_pf: float = 0.0         # on every output
     driver: str = ""             # the cell driving the pin, "" for an ideal ramp
+    net_pf: float = 0.0          # on the driven pin's net besides the pin (the driver's other fanout)
 
 
 @dataclass
@@ -143,7 +152,7 @@ class Simulation:
     cell: str
     corner: str
     edges: list                  # Edge
-    charges: list                # (Probe, charge / Vdd in pF)
+    charges: list                # (Probe, charge / Vdd in pF, pin transition in ns or NaN)
     leakage: dict                # input state -> nW
     seconds: float               # wall time of its ngspice runs, added
 
@@ -237,28 +246,35 @@ def first_table(library, cell: str):
 
 def plan(spec, library) -> list[Probe]:
     """The instances of one cell.  The point: the load from the grid of its first timing table, the
-    ramp too for an ideal-ramp cell; a driven cell's driver takes DRIVEN_RAMP_NS, and for its pin
-    capacitance the slowest ramp the Liberty gives the driver (its index_1 end): a driven pin
-    conducts into the cell while it moves, so the slowest edge moves the most charge."""
+    ramp too for an ideal-ramp cell; a driven cell's driver takes DRIVEN_RAMP_NS, alone and with
+    DRIVEN_NET_PF on the pin net, and for its pin capacitance, at max_capacitance, the fastest and the
+    slowest ramp the Liberty gives the driver (its index_1 ends), the slowest also with each of
+    CAP_NETS_PF."""
     outputs, inputs, driver = spec.pins_of("OUTPUT"), spec.pins_of("INPUT"), spec.input_driver
     library_cell = library.cells[spec.name]
     slew, load = off_grid_point(first_table(library, spec.name))
     ramp = DRIVEN_RAMP_NS if driver else slew
+    nets = (0.0, DRIVEN_NET_PF) if driver else (0.0,)
     # pin capacitance: a driven pin at max_capacitance, every state; an ideal ramp, the first state
-    cap_ramp, cap_load = ((float(first_table(library, driver).index_1[-1]), max_capacitance(library_cell, spec))
-                          if driver else (ramp, load))
+    if driver:
+        ramps = first_table(library, driver).index_1
+        cap_load = max_capacitance(library_cell, spec)
+        cap_edges = [(float(ramps[0]), 0.0), (float(ramps[-1]), 0.0)] + [(float(ramps[-1]), n) for n in CAP_NETS_PF]
+    else:
+        cap_load, cap_edges = load, [(ramp, 0.0)]
     count = itertools.count()
     probes = []
     for pin in inputs:
         states = sensitizing_states(spec, pin)
         for (side, moved), rising in itertools.product(states, (True, False)):
-            probes.append(Probe(f"t{next(count)}", "timing", side, pin, rising, moved, ramp, load, driver))
+            probes += [Probe(f"t{next(count)}", "timing", side, pin, rising, moved, ramp, load, driver, net)
+                       for net in nets]
             if driver:
                 probes.append(Probe(f"d{next(count)}", "claim", side, pin, rising, moved, ramp, load,
                                     REPORTED_DRIVER))
         for (side, moved), rising in itertools.product(states if driver else states[:1], (True, False)):
-            probes.append(Probe(f"c{next(count)}", "capacitance", side, pin, rising, moved, cap_ramp, cap_load,
-                                driver))
+            probes += [Probe(f"c{next(count)}", "capacitance", side, pin, rising, moved, cap_ramp, cap_load,
+                             driver, net) for cap_ramp, net in cap_edges]
     probes += [Probe(f"l{next(count)}", "leakage", state) for state in input_states(inputs)]
     return probes
 
@@ -288,7 +304,8 @@ def probe_text(probe: Probe, spec, netlists: dict, volts: float) -> str:
     nets[probe.pin] = f"{key}_in"
     loads = "\n".join(f"C{key}_{o.lower()} {key}_{o.lower()} 0 {probe.load_pf:.6g}p" for o in outputs)
     what = (f"{probe.kind}: {probe.pin} {'rising' if probe.rising else 'falling'}, other inputs {side}, "
-            f"ramp {probe.ramp_ns:g} ns{' into ' + probe.driver if probe.driver else ''}, "
+            f"ramp {probe.ramp_ns:g} ns{' into ' + probe.driver if probe.driver else ''}"
+            f"{f' with {probe.net_pf:g} pF on the pin net' if probe.net_pf else ''}, "
             f"every output loaded by {probe.load_pf:g} pF")
     ramp_end = EDGE_AT_S + probe.ramp_ns * 1e-9 / (HIGH - LOW)
     high = probe.rising
@@ -300,7 +317,9 @@ def probe_text(probe: Probe, spec, netlists: dict, volts: float) -> str:
         if parse(driver.functions[d_out]).evaluate({d_in: 1}) == 0:
             high = not high                  # an inverting driver gets the opposite ramp
         fields.update(driver=probe.driver, driver_ports=_ports(
-            netlists[probe.driver], {d_in: f"{key}_src", d_out: f"{key}_drv", "VPWR": "vdd"}))
+            netlists[probe.driver], {d_in: f"{key}_src", d_out: f"{key}_drv", "VPWR": "vdd"}),
+            net=(f"* the pin net's other fanout, on the driver's side of the current source\n"
+                 f"C{key}_net {key}_drv 0 {probe.net_pf:.6g}p") if probe.net_pf else "* nothing else on the pin net")
     v0, v1 = (0.0, volts) if high else (volts, 0.0)
     return _template("driven" if probe.driver else "ramp", v0=f"{v0:.3f}", v1=f"{v1:.3f}", **fields)
 
@@ -311,7 +330,7 @@ def probe_vectors(probe: Probe) -> dict:
     if probe.kind == "leakage":
         return {"supply": f"i(v{key}_vpwr)"}
     if probe.kind == "capacitance":
-        return {"charge": f"i(v{key}_pin)" if probe.driver else f"i(v{key}_in)"}
+        return {"charge": f"i(v{key}_pin)", "pin": f"v({key}_in)"} if probe.driver else {"charge": f"i(v{key}_in)"}
     return {"pin": f"v({key}_in)", "supply": f"i(v{key}_vpwr)",
             **{output: f"v({key}_{output.lower()})" for output, _ in probe.moved}}
 
@@ -424,7 +443,10 @@ def measure(spec, corner: str, results: list) -> Simulation:
             if p.kind in ("timing", "claim"):
                 edges += measure_edges(p, t, waves, volts)
             elif p.kind == "capacitance":
-                charges.append((p, abs(integral(t, waves[(p.key, "charge")])) / volts * 1e12))
+                pin = waves.get((p.key, "pin"))
+                slew = float("nan") if pin is None else abs(crossing(t, pin, HIGH * volts, p.rising)
+                                                             - crossing(t, pin, LOW * volts, p.rising)) * 1e9
+                charges.append((p, abs(integral(t, waves[(p.key, "charge")])) / volts * 1e12, slew))
             else:
                 leakage[p.state] = -volts * waves[(p.key, "supply")][0] * 1e9
     return Simulation(spec.name, corner, edges, charges, leakage, sum(s for _, _, s in results))
@@ -511,16 +533,37 @@ def power_figures(spec, library_cell, edges: list) -> list:
     return figures
 
 
+def charge_up_to(points: list, slowest: float) -> float:
+    """The largest charge over pin edges no slower than `slowest` ns, from [(pin transition, charge)]
+    of one state and edge: linear in the transition between the measured edges; nan if no edge
+    reaches `slowest`."""
+    slews, values = (np.array(column) for column in zip(*sorted(points)))
+    if slews[-1] < slowest:
+        return float("nan")
+    return float(max(list(values[slews <= slowest]) + [np.interp(slowest, slews, values)]))
+
+
 def capacitance_figures(spec, library_cell, charges: list) -> list:
     """Per input: the largest charge / Vdd over the other inputs' states, per edge; `capacitance` is
-    their mean for an ideal ramp, their larger for a driven pin."""
+    their mean for an ideal ramp, their larger for a driven pin, whose charge is the largest over the
+    pin edges up to its max_transition (charge_up_to)."""
     figures = []
     for pin in spec.pins_of("INPUT"):
-        mine = [(p, c) for p, c in charges if p.pin == pin]
-        rise = max(c for p, c in mine if p.rising)
-        fall = max(c for p, c in mine if not p.rising)
-        load = mine[0][0].load_pf
         library_pin = library_cell.pins[pin]
+        mine = [(p, c, slew) for p, c, slew in charges if p.pin == pin]
+        if spec.input_driver:
+            if library_pin.max_transition is None:
+                figures.append(_missing("capacitance", f"{pin} max_transition"))
+                continue
+            by_edge = {}
+            for p, c, slew in mine:
+                by_edge.setdefault((p.state, p.rising), []).append((slew, c))
+            rise = max(charge_up_to(v, library_pin.max_transition) for (_, up), v in by_edge.items() if up)
+            fall = max(charge_up_to(v, library_pin.max_transition) for (_, up), v in by_edge.items() if not up)
+        else:
+            rise = max(c for p, c, _ in mine if p.rising)
+            fall = max(c for p, c, _ in mine if not p.rising)
+        load = mine[0][0].load_pf
         whole = max(rise, fall) if spec.input_driver else (rise + fall) / 2
         for name, value in (("capacitance", whole), ("rise_capacitance", rise), ("fall_capacitance", fall)):
             liberty = library_pin.capacitances.get(name)
@@ -561,8 +604,9 @@ def judge(simulation: Simulation, spec, library_cell) -> CellCheck:
                + leakage_figures(spec, library_cell, simulation.leakage))
     claims = []
     if spec.input_driver:
+        alone = [e for e in timing if not e.probe.net_pf]
         claim = [e for e in simulation.edges if e.probe.kind == "claim"]
-        for driver, edges, at in ((spec.input_driver, timing, _at), (REPORTED_DRIVER, claim, _extrapolated)):
+        for driver, edges, at in ((spec.input_driver, alone, _at), (REPORTED_DRIVER, claim, _extrapolated)):
             for f in timing_figures(spec, library_cell, edges, ("delay",), at):
                 f.what = f"{f.what} through {driver}"
                 claims.append(f)
@@ -627,7 +671,8 @@ def report(checks: list) -> str:
              "`python -m ucellaudit.signoff.liberty_check`, decks from ucellaudit/signoff/benches/liberty_check_*.sp",
              "(ngspice gmin 1e-15 S), measured with numpy; no deck or measuring code is shared with the",
              "characterizer.",
-             "One point off the table grid per cell; timing and power at every sensitizing state, the",
+             "One point off the table grid per cell (a driven cell's pins: its driver alone, and with",
+             f"{DRIVEN_NET_PF * 1000:g} fF more on the pin net); timing and power at every sensitizing state, the",
              "largest over the states.  Tolerance, whichever is larger:",
              f"{tolerance} (ns, pF, pJ, nW).",
              "Columns: the largest (Liberty - simulated) / simulated of each entry type; ngspice s: wall",

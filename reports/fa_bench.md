@@ -7,7 +7,7 @@ Written by `python -m ucellaudit.signoff.fa_bench` (the paper's bench, shared/re
 - Delays: input 50 % to the output's last 50 % crossing, over the 24 single-input changes.  Worst delay (goal): from the last buffer's input, both outputs.  CIN -> COUT (goal): pin to pin.
 - Glitch: largest distance from its rail of an output that should not change in a window.  Energy per operation: integral of V * I over the 56 changes / 56 (whole bench: the adder, its last input buffers, its other buffers and ideal ramps).  Leakage: supply current x supply in a .op per input state, mean of the 8 states.  Area: LEF SIZE (ours library/lef, fa_1 the kit LEF).
 - Goals, hybrid / kit fa_1 at each corner: energy (adder + last buffers) <= 0.9, worst delay <= 0.65, CIN -> COUT rise and fall each <= 0.35.
-- STA: OpenSTA on library/lib/uca12t__<corner>.lib and the kit's sky130_fd_sc_hd__<corner>.lib (fa_1) with benches/fa_bench.v; every input buffer stage and every adder arc and edge against the bench's worst of the same arc and edges (adders pin to pin); tolerance 20 %.
+- STA: OpenSTA on library/lib/uca12t__<corner>.lib and the kit's sky130_fd_sc_hd__<corner>.lib (fa_1) with benches/fa_bench.v, its input ramps 0.1 ns.  Per adder, input and output edge, the bench's worst delay from the last buffer's input against STA's last buffer plus adder arc (the arc of the sense the edges make); and CIN -> COUT pin to pin against STA's adder arc alone (the Liberty at the pin transition and load STA computes).  Tolerance 20 % of the bench's figure.
 
 ## tt_025C_1v80
 
@@ -34,13 +34,12 @@ Written by `python -m ucellaudit.signoff.fa_bench` (the paper's bench, shared/re
 | leakage (nW) | 0.216 | 0.518 | 0.037 | 5.84 |  |
 | area (um^2) | 18.77 | 30.03 | 20.02 | 0.94 |  |
 
-56 changes; every output within 10 % of its rail at the end of every window: yes.  ngspice 163 s (one thread).
+56 changes; every output within 10 % of its rail at the end of every window: yes.  ngspice 55 s (one thread).
 
 - hybrid: largest single-input glitch 1.43 V on COUT, A 0->1 (B 0, CIN 0).
-- STA against the bench, input buffers (our Liberty): 54 arc edges, largest difference +49.0 % (hia2 A ^ -> X ^ (positive_unate)), 5 beyond tolerance.
-- STA against the bench, hybrid adder (our Liberty): 18 arc edges, largest difference +31.5 % (hadder CIN v -> SUM v (positive_unate)), 2 beyond tolerance.
-- STA against the bench, mirror adder (our Liberty): 18 arc edges, largest difference -2.6 % (madder B ^ -> SUM v (negative_unate)), 0 beyond tolerance.
-- STA against the bench, kit adder (kit Liberty): 18 arc edges, largest difference -13.9 % (kadder CIN ^ -> SUM ^ (positive_unate)), 0 beyond tolerance.
+- STA against the bench, hybrid (our Liberty): 20 figures, largest difference +15.7 % (CIN v -> COUT v, pin to pin), 0 beyond tolerance.
+- STA against the bench, mirror (our Liberty): 20 figures, largest difference -3.0 % (B ^ -> SUM v, from last buffer input), 0 beyond tolerance.
+- STA against the bench, kit (kit Liberty): 20 figures, largest difference -10.4 % (CIN ^ -> SUM ^, from last buffer input), 0 beyond tolerance.
 
 ## ss_100C_1v60
 
@@ -67,10 +66,36 @@ Written by `python -m ucellaudit.signoff.fa_bench` (the paper's bench, shared/re
 | leakage (nW) | 1.368 | 3.825 | 0.039 | 35.00 |  |
 | area (um^2) | 18.77 | 30.03 | 20.02 | 0.94 |  |
 
-56 changes; every output within 10 % of its rail at the end of every window: yes.  ngspice 148 s (one thread).
+56 changes; every output within 10 % of its rail at the end of every window: yes.  ngspice 54 s (one thread).
 
 - hybrid: largest single-input glitch 1.33 V on COUT, A 0->1 (B 0, CIN 0).
-- STA against the bench, input buffers (our Liberty): 54 arc edges, largest difference +44.2 % (hib2 A v -> X v (positive_unate)), 5 beyond tolerance.
-- STA against the bench, hybrid adder (our Liberty): 18 arc edges, largest difference +25.7 % (hadder CIN v -> SUM v (positive_unate)), 3 beyond tolerance.
-- STA against the bench, mirror adder (our Liberty): 18 arc edges, largest difference -3.4 % (madder B ^ -> SUM v (negative_unate)), 0 beyond tolerance.
-- STA against the bench, kit adder (kit Liberty): 18 arc edges, largest difference +23.7 % (kadder A v -> SUM v (positive_unate)), 4 beyond tolerance.
+- STA against the bench, hybrid (our Liberty): 20 figures, largest difference +18.9 % (CIN ^ -> COUT ^, pin to pin), 0 beyond tolerance.
+- STA against the bench, mirror (our Liberty): 20 figures, largest difference -3.7 % (B ^ -> SUM v, from last buffer input), 0 beyond tolerance.
+- STA against the bench, kit (kit Liberty): 20 figures, largest difference +20.7 % (CIN v -> COUT v, pin to pin), 1 beyond tolerance.
+
+## STA against the bench, hybrid
+
+Delays in ps, bench / STA (difference); 2 corners.
+
+| figure | arc | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| from last buffer input | A ^ -> COUT ^ | 302 / 349 (+15.5 %) | 492 / 558 (+13.3 %) |
+| from last buffer input | A ^ -> SUM ^ | 435 / 466 (+7.0 %) | 670 / 706 (+5.4 %) |
+| from last buffer input | A ^ -> SUM v | 255 / 282 (+10.7 %) | 439 / 467 (+6.4 %) |
+| from last buffer input | A v -> COUT v | 386 / 441 (+14.2 %) | 572 / 651 (+13.8 %) |
+| from last buffer input | A v -> SUM ^ | 424 / 470 (+10.9 %) | 646 / 714 (+10.6 %) |
+| from last buffer input | A v -> SUM v | 320 / 366 (+14.2 %) | 490 / 554 (+13.2 %) |
+| from last buffer input | B ^ -> COUT ^ | 322 / 297 (-7.9 %) | 529 / 490 (-7.5 %) |
+| from last buffer input | B ^ -> SUM ^ | 400 / 413 (+3.4 %) | 612 / 625 (+2.0 %) |
+| from last buffer input | B ^ -> SUM v | 243 / 235 (-3.1 %) | 414 / 396 (-4.2 %) |
+| from last buffer input | B v -> COUT v | 426 / 473 (+10.9 %) | 629 / 693 (+10.2 %) |
+| from last buffer input | B v -> SUM ^ | 464 / 508 (+9.6 %) | 703 / 768 (+9.2 %) |
+| from last buffer input | B v -> SUM v | 361 / 405 (+12.1 %) | 548 / 609 (+11.2 %) |
+| from last buffer input | CIN ^ -> COUT ^ | 117 / 129 (+9.5 %) | 195 / 215 (+10.3 %) |
+| from last buffer input | CIN ^ -> SUM ^ | 112 / 127 (+13.0 %) | 185 / 208 (+12.7 %) |
+| from last buffer input | CIN ^ -> SUM v | 155 / 167 (+7.7 %) | 256 / 273 (+6.8 %) |
+| from last buffer input | CIN v -> COUT v | 135 / 152 (+12.8 %) | 205 / 232 (+13.0 %) |
+| from last buffer input | CIN v -> SUM ^ | 252 / 277 (+10.0 %) | 365 / 404 (+10.5 %) |
+| from last buffer input | CIN v -> SUM v | 126 / 146 (+15.2 %) | 193 / 220 (+14.2 %) |
+| pin to pin | CIN ^ -> COUT ^ | 28 / 31 (+12.0 %) | 54 / 64 (+18.9 %) |
+| pin to pin | CIN v -> COUT v | 32 / 38 (+15.7 %) | 55 / 65 (+18.4 %) |
