@@ -90,21 +90,16 @@ def sd_box(x, y, widths, sd_nets, k, stretch=None):
     return x + columns[k], y + bottom, x + columns[k] + T.LICON, y + top
 
 
-def contact_gate(cell, nets: CellNets, net, gate_left, diff_edge, pad_y, pad_x=None):
-    """A gate contact on row pad_y, its poly run from the gate's diffusion edge (diff_edge) to the pad.
-
-    pad_x defaults to the gate's centre; a pad beside it is joined by a poly jog at pad height.
-    """
+def contact_gate(cell, nets: CellNets, net, gate_left, diff_edge, pad_y):
+    """A gate contact on row pad_y over the gate's centre, its poly run from the gate's diffusion edge
+    (diff_edge) to the pad; the pad's li1 (lying flat) is recorded under `net`."""
     l = T.GATE_L
     centre = gate_left + l / 2
-    pad_x = centre if pad_x is None else pad_x
     poly(cell, gate_left, min(diff_edge, pad_y), gate_left + l, max(diff_edge, pad_y))
-    if abs(pad_x - centre) > 1e-9:
-        poly(cell, min(gate_left, pad_x), pad_y - l / 2, max(gate_left + l, pad_x), pad_y + l / 2)
-    gate_contact(cell, pad_x, pad_y, li1_along="x")
+    gate_contact(cell, centre, pad_y, li1_along="x")
     h = T.LICON / 2
     e = T.LI1_LICON_ENC_END
-    nets.add(net, "li1", dbox(pad_x - h - e, pad_y - h, pad_x + h + e, pad_y + h))
+    nets.add(net, "li1", dbox(centre - h - e, pad_y - h, centre + h + e, pad_y + h))
 
 
 def rails(nets: CellNets, width):

@@ -8,11 +8,6 @@ from ..tech import T
 from .geometry import box, contact_row
 
 
-def finger_pitch(gate_l):
-    """Distance from one source/drain contact column to the next."""
-    return T.LICON + 2 * T.LICON_GATE_SPACE + gate_l
-
-
 def gap_x(contacted, step=False):
     """Diffusion between two neighbouring gates: a contact column (licon.11 each side), or bare (poly.2).
 
@@ -58,19 +53,14 @@ def strip_layout(contacts, gate_l, widths=None, stretch=None):
     return columns, gates, x + T.LICON_GATE_SPACE + T.LICON + T.LICON_DIFF_ENC
 
 
-def mos_width_x(fingers, gate_l):
-    """Diffusion length across the fingers (x)."""
-    return strip_layout([True] * (fingers + 1), gate_l)[2]
-
-
 def sd_column_x(k, gate_l):
-    """x of the left edge of source/drain contact column k (0 .. fingers) of a fingered device."""
-    return T.LICON_DIFF_ENC + k * finger_pitch(gate_l)
+    """x of the left edge of source/drain contact column k of a fingered device (all regions contacted)."""
+    return strip_layout([True] * (k + 2), gate_l)[0][k]
 
 
 def gate_x(k, gate_l):
-    """x of the left edge of gate k (0 .. fingers-1) of a fingered device."""
-    return sd_column_x(k, gate_l) + T.LICON + T.LICON_GATE_SPACE
+    """x of the left edge of gate k of a fingered device."""
+    return strip_layout([True] * (k + 2), gate_l)[1][k]
 
 
 def sd_contact_span(w):
@@ -123,7 +113,7 @@ def draw_strip(cell, widths, contacts, l, poly_below, poly_above, stretch=None):
 def draw_mos(cell, w, l, fingers, poly_below, poly_above):
     """A fingered nfet_01v8/pfet_01v8: a strip of `fingers` equal gates, every region contacted.
 
-    The diffusion spans (0, 0)-(mos_width_x, w); straps to rails and nets are the cell's.
+    Straps to rails and nets are the cell's.
     """
     draw_strip(cell, [w] * fingers, [True] * (fingers + 1), l, poly_below, poly_above)
 

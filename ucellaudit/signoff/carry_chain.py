@@ -24,7 +24,7 @@ from ..drivers import ngspice
 from ..drivers._process import cores
 from ..liberty import bench
 from ..tech import T
-from .fa_bench import ADDERS, BUFFER, kit_adder
+from .fa_bench import ADDERS, extracted_netlists
 
 STAGES = (1, 2, 3, 4)
 EDGES = {"rise": True, "fall": False}
@@ -105,15 +105,6 @@ class CornerChains:
         """Delay added by each further stage, s: t(1), t(2) - t(1), ..."""
         t = self.delays[(adder, edge)]
         return [t[m] - t.get(m - 1, 0.0) for m in STAGES]
-
-
-def extracted_netlists(gds_dir: Path, run_dir: Path) -> dict:
-    """{'buffer', 'hybrid', 'mirror', 'kit'}: the C-only extractions the chains simulate."""
-    run_dir = Path(run_dir)
-    netlists = {"buffer": bench.extract_cell(BUFFER, gds_dir, run_dir / BUFFER)}
-    netlists |= {a: bench.extract_cell(ADDERS[a], gds_dir, run_dir / ADDERS[a]) for a in ("hybrid", "mirror")}
-    netlists["kit"] = kit_adder(run_dir / ADDERS["kit"])
-    return netlists
 
 
 def run_corner(netlists: dict, corner: bench.Corner, run_dir: Path) -> CornerChains:

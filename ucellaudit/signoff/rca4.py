@@ -21,7 +21,7 @@ from ..drivers._process import cores
 from ..errors import AuditError
 from ..lef.writer import write_lef
 from ..tech import T
-from . import block, carry_chain
+from . import block, carry_chain, fa_bench
 
 REPO = Path(__file__).resolve().parents[2]
 BLOCK = REPO / "blocks" / "rca4"
@@ -104,7 +104,7 @@ def report_text(routed: block.BlockResult, signoff: dict, sums: dict, chains: di
              "From `ucellaudit/signoff/carry_chain.py`: one ngspice run per corner on C-only Magic "
              f"extractions ({', '.join(carry_chain.ADDERS.values())}, the kit cell from the kit GDS); "
              "a separate chain for each stage count, A = 1 and B = 0 on every stage, the first CIN driven "
-             f"by {carry_chain.BUFFER}, the last COUT loading one more {carry_chain.BUFFER}; first CIN 50 % "
+             f"by {fa_bench.BUFFER}, the last COUT loading one more {fa_bench.BUFFER}; first CIN 50 % "
              "to last COUT 50 % (ps).  Fit: t(m) = ladder m(m+1)/2 + stage m + offset "
              "(eq. (3) of shared/references/hybrid_fa16_180nm.txt plus a constant for the buffer-driven "
              "first stage).", ""]

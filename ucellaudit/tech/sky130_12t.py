@@ -32,9 +32,6 @@ TAP_NSDM_BOTTOM = IMPLANT_Y + 0.38         # tap nsdm starts psdm.2-apart from a
 NFET_W_MIN = 0.36              # allowed inside areaid.standardc
 PFET_W_MIN = 0.42
 GATE_L = 0.15
-EDGE_DIFF = 0.135              # half of difftap.3 (0.27): diff keeps this far from the cell edge
-EDGE_LI1 = 0.085               # half of li.3 (0.17)
-EDGE_POLY = 0.105              # half of poly.2 (0.21)
 
 # ---------------------------------------------------------------- kit rules the PCells draw to
 LICON = 0.17                   # licon.1
@@ -66,6 +63,11 @@ DIFF_EXT = 0.25                # poly.7
 NSDM_PSDM_ENC = 0.125          # nsd.5a / psd.5a
 NWELL_PDIFF_ENC = 0.18         # diff/tap.8
 NWELL_NDIFF_SPACE = 0.34       # diff/tap.9
+
+# shapes keep half a spacing rule from the cell edge, so that any neighbour (or the cell's mirror) keeps it
+EDGE_DIFF = DIFF_SPACE / 2     # 0.135
+EDGE_LI1 = LI1_SPACE / 2       # 0.085
+EDGE_POLY = POLY_SPACE / 2     # 0.105
 
 # ---------------------------------------------------------------- gate contacts and device windows
 # Gate contacts sit in rows below the implant line: a poly licon keeps licon.9 from psdm.  The main
