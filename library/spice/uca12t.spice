@@ -105,3 +105,122 @@ XMP7 COUT X CIN VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN8 COUT X A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP8 COUT XN A VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends uca12t_fa16_1
+
+* Mux-scan D flip-flop, positive edge: Q = SCD when SCE else D, taken at CLK rising.
+* Master-slave with transmission gates and clocked (tristate) feedback, as the field's static
+* flip-flops are: the data path is a mux-inverter, a transmission gate into the master node and one
+* into the slave node; each latch holds through a clocked inverter that is off while its gate writes,
+* so no device ever fights another (no ratioed sizing, safe at ss).  Every input pin drives gates
+* only: the mux-inverter takes D, SCD and SCE (and SCE's inverter), two inverters make both clock
+* phases from CLK, so CLK loads two gates and the internal phases keep their edges whatever the
+* clock's transition.  Q comes from its own inverter, so a load on Q never disturbs the stored state.
+*   SCEN = !SCE;  MX = !((D & SCEN) | (SCD & SCE));  CKN = !CLK, CKP = !CKN
+*   master: MX -> M through a gate open while CLK = 0; MB = !M; M held from MB while CLK = 1
+*   slave:  MB -> S through a gate open while CLK = 1; SB = !S;  S held from SB while CLK = 0
+*   Q = !SB  (= S = the value of MB when CLK rose = D or SCD)
+* Sizing: nfets 0.42 (the narrowest the combined models simulate), every pfet 0.65: pfets of one width
+* leave no width step in the diffusion strips (a step beside a contact costs 0.06 um, licon.5a; beside
+* a bare node it breaks poly.7), which takes the cell from 20 to 19 sites; the passing and holding
+* pfets gain drive, the clock phases load.  Q two fingers of 0.42 / 0.65, a drive near inv_1's.
+.subckt uca12t_sdff_1 CLK D SCD SCE Q VPWR VGND VPB VNB
+* clock phases
+XMN1 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN2 CKP CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 CKP CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* scan select: SCEN = !SCE
+XMN3 SCEN SCE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3 SCEN SCE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* mux-inverter: MX = !(D SCEN + SCD SCE)
+XMN4 MX D N1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 N1 SCEN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6 MX SCD N2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN7 N2 SCE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP4 MX D P1 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP5 P1 SCE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP6 MX SCD P2 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP7 P2 SCEN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* master: gate MX -> M open while CLK = 0, MB = !M, clocked feedback MB -> M while CLK = 1
+XMN8 M CKN MX VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP8 M CKP MX VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN9 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP9 MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN10 M CKP N3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN11 N3 MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP10 M CKN P3 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP11 P3 MB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* slave: gate MB -> S open while CLK = 1, SB = !S, clocked feedback SB -> S while CLK = 0
+XMN12 S CKP MB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP12 S CKN MB VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN13 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP13 SB S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN14 S CKN N4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN15 N4 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP14 S CKP P4 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP15 P4 SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* output: Q = !SB, two fingers
+XMN16 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN17 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP16 Q SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP17 Q SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+.ends uca12t_sdff_1
+
+* Enable D flip-flop, positive edge: Q = D when DE else Q, taken at CLK rising.
+* The mux-scan flip-flop's master-slave core (see uca12t_sdff_1: transmission gates, clocked
+* feedback, two clock phases, Q from its own inverter) behind a mux-inverter whose second input is
+* the slave node S (= Q), so the cell holds when DE = 0 without reading its output pin: a load or
+* noise on Q cannot reach the next state.  S only sees two more gates.
+*   DEN = !DE;  MX = !((D & DE) | (S & DEN));  the rest as uca12t_sdff_1
+.subckt uca12t_edff_1 CLK D DE Q VPWR VGND VPB VNB
+* clock phases
+XMN1 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN2 CKP CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 CKP CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* enable select: DEN = !DE
+XMN3 DEN DE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3 DEN DE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* mux-inverter: MX = !(D DE + S DEN)
+XMN4 MX D N1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 N1 DE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6 MX S N2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN7 N2 DEN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP4 MX D P1 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP5 P1 DEN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP6 MX S P2 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP7 P2 DE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* master: gate MX -> M open while CLK = 0, MB = !M, clocked feedback MB -> M while CLK = 1
+XMN8 M CKN MX VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP8 M CKP MX VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN9 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP9 MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN10 M CKP N3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN11 N3 MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP10 M CKN P3 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP11 P3 MB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* slave: gate MB -> S open while CLK = 1, SB = !S, clocked feedback SB -> S while CLK = 0
+XMN12 S CKP MB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP12 S CKN MB VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN13 SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP13 SB S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN14 S CKN N4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN15 N4 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP14 S CKP P4 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP15 P4 SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+* output: Q = !SB, two fingers
+XMN16 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN17 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP16 Q SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP17 Q SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+.ends uca12t_edff_1
+
+* Tie cell, as the kit's conb_1: HI = 1, LO = 0, each output reached through a device, no gate tied
+* to a rail.  Two transistors, cross-coupled: the pfet pulls HI to VPWR while its gate sits on LO, the
+* nfet pulls LO to VGND while its gate sits on HI.  The only stable state is HI = 1, LO = 0: from any
+* other, the drain junctions' leakage (HI's to the nwell, LO's to the substrate) pushes the pair
+* there.  A gate input that HI or LO drives sees a device's channel, not a rail (ESD on the gate).
+* The pfet at 0.65 holds HI within 10 % of VPWR while sourcing 10 uA at ss (5 %; at 0.42: 8.6 %).
+.subckt uca12t_conb_1 HI LO VPWR VGND VPB VNB
+XMP1 HI LO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN1 LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends uca12t_conb_1

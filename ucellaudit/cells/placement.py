@@ -90,16 +90,17 @@ def sd_box(x, y, widths, sd_nets, k, stretch=None):
     return x + columns[k], y + bottom, x + columns[k] + T.LICON, y + top
 
 
-def contact_gate(cell, nets: CellNets, net, gate_left, diff_edge, pad_y):
-    """A gate contact on row pad_y over the gate's centre, its poly run from the gate's diffusion edge
-    (diff_edge) to the pad; the pad's li1 (lying flat) is recorded under `net`."""
+def contact_gate(cell, nets: CellNets, net, gate_left, diff_edge, pad_y, shift=0.0, li1_along="x"):
+    """A gate contact on row pad_y over the gate's centre (or `shift`ed along x), its poly run from the
+    gate's diffusion edge (diff_edge) to the pad; the pad's li1 (lying flat, or standing: li1_along "y")
+    is recorded under `net`."""
     l = T.GATE_L
     centre = gate_left + l / 2
     poly(cell, gate_left, min(diff_edge, pad_y), gate_left + l, max(diff_edge, pad_y))
-    gate_contact(cell, centre, pad_y, li1_along="x")
-    h = T.LICON / 2
-    e = T.LI1_LICON_ENC_END
-    nets.add(net, "li1", dbox(centre - h - e, pad_y - h, centre + h + e, pad_y + h))
+    x, h, e = centre + shift, T.LICON / 2, T.LI1_LICON_ENC_END
+    gate_contact(cell, x, pad_y, li1_along=li1_along)
+    half_x, half_y = (h + e, h) if li1_along == "x" else (h, h + e)
+    nets.add(net, "li1", dbox(x - half_x, pad_y - half_y, x + half_x, pad_y + half_y))
 
 
 def rails(nets: CellNets, width):

@@ -1,4 +1,5 @@
-"""What a library cell is: its name, width in sites, LEF class, pins and logic function."""
+"""What a library cell is: its name, width in sites, LEF class, pins and logic function (combinational,
+constant, or a flip-flop's next state)."""
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -13,6 +14,24 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Flop:
+    """A positive-edge flip-flop, as its Liberty ff group says it: the clock pin, the next state (IQ
+    the stored value), the output that shows it (function IQ); for a mux-scan flop the scan-in and
+    scan-enable pins and the next state of its test_cell, the plain D flip-flop a tool maps and
+    scan-replaces."""
+    clock: str
+    next_state: str
+    output: str = "Q"
+    scan_in: str = ""
+    scan_enable: str = ""
+    test_next_state: str = ""
+
+    def nextstate_type(self, pin):
+        """The Liberty nextstate_type of an input pin."""
+        return {self.scan_in: "scan_in", self.scan_enable: "scan_enable"}.get(pin, "data")
+
+
+@dataclass(frozen=True)
 class CellSpec:
     """A cell of the library; `draw` fills an empty klayout.db cell with its layout."""
     base: str                 # name without the library prefix, e.g. 'inv_1'
@@ -20,7 +39,8 @@ class CellSpec:
     lef_class: str            # CORE, CORE WELLTAP, CORE SPACER
     pins: tuple
     draw: Callable
-    functions: dict = field(default_factory=dict)   # output pin -> Liberty function
+    functions: dict = field(default_factory=dict)   # output pin -> Liberty function of the inputs (or "0"/"1")
+    flop: Flop | None = None                       # a flip-flop: its ff group (its output has no function here)
     nearest_kit_cell: str = ""                     # sky130_fd_sc_hd cell it stands beside
     input_driver: str = ""      # pass-transistor inputs: the cell (of ours) its Liberty assumes drives them
 
@@ -34,6 +54,16 @@ class CellSpec:
 
     def pins_of(self, direction):
         return [p.name for p in self.pins if p.direction == direction and p.use == "SIGNAL"]
+
+    @property
+    def kind(self):
+        """sequential (a flip-flop), combinational (outputs a function of inputs), tie (constant
+        outputs, no input) or physical (no signal pin: tap, fill)."""
+        if self.flop:
+            return "sequential"
+        if self.functions:
+            return "combinational" if self.pins_of("INPUT") else "tie"
+        return "physical"
 
 
 POWER_PINS = (Pin("VPWR", "INOUT", "POWER"), Pin("VGND", "INOUT", "GROUND"))
