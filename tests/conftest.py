@@ -1,5 +1,6 @@
 """Session fixtures: the library rebuilt into a temporary build dir, its cell LEF, and a fresh
-characterization of the logic cells this session tests, at every corner, run on first use."""
+characterization of the cells this session tests (logic, sequential, tie), at every corner, run on
+first use."""
 import dataclasses
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import pytest
 from ucellaudit.cells import CELLS
 from ucellaudit.cells.build import build_library
 from ucellaudit.lef.writer import write_lef
-from ucellaudit.liberty.characterize import characterize_library, logic_cells
+from ucellaudit.liberty.characterize import characterize_library, characterized_cells
 from ucellaudit.liberty.writer import write_liberty
 from ucellaudit.tech import T
 
@@ -37,19 +38,20 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def characterized(built, tmp_path_factory, request):
-    """A function: logic cell name -> its fresh characterization at every corner,
+    """A function: cell name (logic, flip-flop or tie) -> its fresh characterization at every corner,
     {'timings': {corner: LibraryTiming of that cell}, 'liberty': {corner: a Liberty holding that
     cell alone}, 'run_dir': the run folder}.  The first call simulates, in one run sharing the
-    cores, that cell and every other logic cell this session's tests are parametrized with (CI runs
-    the cells in stages, each its own pytest process); a cell outside them is simulated on its call."""
+    cores, that cell and every other characterized cell this session's tests are parametrized with
+    (CI runs the cells in stages, each its own pytest process); a cell outside them is simulated on
+    its call."""
     root = tmp_path_factory.mktemp("characterize")
-    logic = {spec.name for spec in logic_cells()}
+    known = {spec.name for spec in characterized_cells()}
     done = {}
 
     def characterize(cell):
         from stages import cells_under_test        # after pytest has registered the stages plugin
         if cell not in done:
-            batch = sorted(({cell} | (cells_under_test(request.session) & logic)) - set(done))
+            batch = sorted(({cell} | (cells_under_test(request.session) & known)) - set(done))
             run_dir = root / batch[0]
             timings = characterize_library(built[0].parent, run_dir, cells=batch)
             for name in batch:

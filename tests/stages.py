@@ -5,7 +5,7 @@ when the ones before it passed: the central cells and their block first, then th
 with their Liberty arcs, then every other test.  A test belongs to the first stage whose cells its
 id names (or, for the central stage, whose module is the central block's); all else is "rest".
 Run as one stage of the whole suite, a stage fails when a cell of it is named by no test of it,
-and the rest stage when it collects nothing; a stage of no cells (sequential, for now) may be empty.
+and any stage when it collects nothing.
 Session fixtures are rebuilt in each stage's process: a fixture costly per cell takes the cells of
 this session's tests (cells_under_test) rather than every cell.
 """
@@ -16,7 +16,7 @@ import pytest
 STAGES = ("central", "sequential", "rest")
 STAGE_CELLS = {
     "central": ("uca12t_fa16_1", "uca12t_fa_1", "uca12t_buf_2"),    # the adders and the hybrid's driver
-    "sequential": (),                                               # no flip-flop or latch yet
+    "sequential": ("uca12t_sdff_1", "uca12t_edff_1"),               # the flip-flops and their Liberty arcs
 }
 CENTRAL_MODULES = ("test_fa_bench.py", "test_rca4*.py")             # the central cells' block and bench
 
@@ -57,9 +57,3 @@ def pytest_collection_finish(session):
     if missing:
         raise pytest.UsageError(f"stage {stage}: no test names {', '.join(missing)}")
 
-
-def pytest_sessionfinish(session, exitstatus):
-    """A stage of no cells (no sequential cell yet) may collect nothing."""
-    stage = session.config.getoption("markexpr")
-    if exitstatus == pytest.ExitCode.NO_TESTS_COLLECTED and stage in STAGE_CELLS and not STAGE_CELLS[stage]:
-        session.exitstatus = pytest.ExitCode.OK

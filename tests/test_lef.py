@@ -30,7 +30,7 @@ def test_round_trip_matches_specs_and_gds(built):
                 read = {tuple(round(v * 1000) for v in r[1:]) for r in macro.pins[net].rects if r[0] == layer}
                 assert read == drawn, (spec.name, net, layer)
         for name, pin in macro.pins.items():
-            assert (pin.shape == "ABUTMENT") == (pin.use != "SIGNAL" and {r[0] for r in pin.rects} == {"met1"})
+            assert (pin.shape == "ABUTMENT") == (pin.supply and {r[0] for r in pin.rects} == {"met1"})
 
 
 def test_writing_twice_gives_the_same_bytes(built, tmp_path):

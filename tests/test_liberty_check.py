@@ -15,7 +15,7 @@ from ucellaudit.signoff.liberty_check import CLAIM_TOLERANCE, TOLERANCES, claim_
 from ucellaudit.tech import T
 from ucellaudit.verilog.model import specify_differences, verilog_path
 
-LOGIC = [spec.name for spec in CELLS if spec.functions]
+LOGIC = [spec.name for spec in CELLS if spec.kind == "combinational"]
 DRIVEN = [spec.name for spec in CELLS if spec.input_driver]
 
 

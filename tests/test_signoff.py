@@ -112,3 +112,18 @@ def test_hybrid_with_an_inner_node_cut_fails_its_model_and_lvs_and_stays_drc_cle
     assert all(r.clean for r in result.drc.values())
     assert not result.lvs.match
     assert audit(gds_dir / built[0].name, built[1]) == []
+
+
+@pytest.mark.parametrize("cell", [f"{T.LIB}_sdff_1"])
+def test_sdff_with_d_and_scd_swapped_fails_its_model_and_lvs_and_stays_clean(built, tmp_path, cell):
+    """The labels of D and SCD exchanged by code (no shape moves) and the LEF regenerated from that
+    GDS: the extracted cell takes SCD where its model takes D and back, so the clocked sequence fails
+    the model comparison at both corners; LVS fails (netgen matches pins by name); neither DRC deck
+    nor any audit check sees anything (the LEF follows the labels)."""
+    gds_dir, lef = damage.pins_swapped(built[0].parent, tmp_path / "swap", cell, ("D", "SCD"))
+    function = check_function(gds_dir, VERILOG, tmp_path / "function", cells=[by_name(cell)])
+    assert all(not c.passed for results in function.corners.values() for c in results if c.cell == cell)
+    result = signoff_cell(cell, gds_dir / built[0].name, SCHEMATIC, tmp_path / "signoff")
+    assert all(r.clean for r in result.drc.values())
+    assert not result.lvs.match
+    assert audit(gds_dir / built[0].name, lef) == []

@@ -8,7 +8,7 @@ from ucellaudit import gdscell
 from ucellaudit.cells import CELLS
 from ucellaudit.tech import T
 
-LOGIC = [spec.name for spec in CELLS if spec.functions]
+LOGIC = [spec.name for spec in CELLS if spec.kind != "physical"]        # every cell with devices
 
 
 def test_row_is_twelve_tracks_and_sites_tile_it():

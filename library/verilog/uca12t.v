@@ -5,6 +5,16 @@
 // input transition and 0.005 pF load; cells with their own grid use its point);
 // where an input has two timing groups to an output (positive_unate and negative_unate),
 // the larger rise and the larger fall of the two.
+// Flip-flops: (posedge CLK => (Q : next_state)) = (cell_rise, cell_fall) of the rising_edge arc at
+// the same point (index_1 the clock transition, index_2 the load).  $setuphold per data pin and
+// edge = (setup_rising, hold_rising), posedge from rise_constraint, negedge from fall_constraint, at
+// index_1[0], index_2[0] (the fastest data and clock transitions of the table),
+// each check applying (&&&) only while an edge of its pin changes the next state.  $width =
+// min_pulse_width at index_1[0]: posedge CLK (high pulse) rise_constraint, negedge CLK (low
+// pulse) fall_constraint.  A violation toggles the notifier, which makes the register X, in
+// simulators that run timing checks.  Icarus Verilog parses them but does not run them ("Timing
+// checks are not supported. Delayed reference and data signals become copies"): there the model
+// is the plain register of the next state, taken at the clock's rising edge.
 // Power and body pins exist only with USE_POWER_PINS defined.
 `timescale 1ns / 1ps
 
@@ -100,6 +110,97 @@ module uca12t_fa_1 (A, B, CIN, COUT, SUM
         (B => SUM) = (0.37066, 0.31468);
         (CIN => SUM) = (0.36358, 0.31336);
     endspecify
+endmodule
+
+module uca12t_sdff_1 (CLK, D, SCD, SCE, Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input CLK;
+    input D;
+    input SCD;
+    input SCE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    reg notifier;
+    wire CLK_delayed, D_delayed, SCD_delayed, SCE_delayed;
+    wire next_state = ((D_delayed & ~SCE_delayed) | (SCD_delayed & SCE_delayed));
+    wire check_D = SCE_delayed === 1'b0;
+    wire check_SCD = SCE_delayed === 1'b1;
+    wire check_SCE = {D_delayed, SCD_delayed} === 2'b01 || {D_delayed, SCD_delayed} === 2'b10;
+    always @(posedge CLK_delayed) IQ <= next_state;
+    always @(notifier) IQ <= 1'bx;
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q : next_state)) = (0.32000, 0.35610);
+        $setuphold(posedge CLK, posedge D &&& check_D, 0.15913, -0.09593, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, negedge D &&& check_D, 0.20961, -0.06943, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, posedge SCD &&& check_SCD, 0.15928, -0.09747, notifier, , , CLK_delayed, SCD_delayed);
+        $setuphold(posedge CLK, negedge SCD &&& check_SCD, 0.21200, -0.07106, notifier, , , CLK_delayed, SCD_delayed);
+        $setuphold(posedge CLK, posedge SCE &&& check_SCE, 0.25498, -0.10386, notifier, , , CLK_delayed, SCE_delayed);
+        $setuphold(posedge CLK, negedge SCE &&& check_SCE, 0.21861, -0.08773, notifier, , , CLK_delayed, SCE_delayed);
+        $width(posedge CLK, 0.14381, 0, notifier);
+        $width(negedge CLK, 0.24138, 0, notifier);
+    endspecify
+endmodule
+
+module uca12t_edff_1 (CLK, D, DE, Q
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    reg notifier;
+    wire CLK_delayed, D_delayed, DE_delayed;
+    wire next_state = ((D_delayed & DE_delayed) | (IQ & ~DE_delayed));
+    wire check_D = DE_delayed === 1'b1;
+    wire check_DE = {D_delayed, IQ} === 2'b01 || {D_delayed, IQ} === 2'b10;
+    always @(posedge CLK_delayed) IQ <= next_state;
+    always @(notifier) IQ <= 1'bx;
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q : next_state)) = (0.38750, 0.38220);
+        $setuphold(posedge CLK, posedge D &&& check_D, 0.16012, -0.09954, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, negedge D &&& check_D, 0.21958, -0.09222, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, posedge DE &&& check_DE, 0.26381, -0.12349, notifier, , , CLK_delayed, DE_delayed);
+        $setuphold(posedge CLK, negedge DE &&& check_DE, 0.17852, -0.09232, notifier, , , CLK_delayed, DE_delayed);
+        $width(posedge CLK, 0.19605, 0, notifier);
+        $width(negedge CLK, 0.24691, 0, notifier);
+    endspecify
+endmodule
+
+module uca12t_conb_1 (HI, LO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign HI = 1'b1;
+    assign LO = 1'b0;
 endmodule
 
 module uca12t_tap_1 (

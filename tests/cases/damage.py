@@ -40,6 +40,20 @@ def only_contact_removed(gds: Path, cell_name: str, out_dir: Path):
     return edit_gds(gds, cell_name, out_dir, "only_contact_removed", edit)
 
 
+def library_with_cell_edited(gds_dir: Path, cell_name: str, out_dir: Path, edit) -> Path:
+    """Every cell's GDS and the library GDS of gds_dir copied into out_dir, with `edit(layout, cell)`
+    applied to `cell_name` in its own GDS and in the library's.  Returns out_dir."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in (T.LIB, cell_name):
+        layout = gdscell.read_layout(gds_dir / f"{name}.gds")
+        edit(layout, layout.cell(cell_name))
+        layout.write(str(out_dir / f"{name}.gds"))
+    for spec in CELLS:
+        if spec.name != cell_name:
+            (out_dir / f"{spec.name}.gds").write_bytes((gds_dir / f"{spec.name}.gds").read_bytes())
+    return out_dir
+
+
 def hybrid_node_cut(gds_dir: Path, out_dir: Path, net="X"):
     """The hybrid adder with an inner node of its XNOR module cut: the mcons on the li1 that holds the
     nfet sources/drains of `net` removed, so that li1 no longer reaches the rest of its net (X: its
@@ -48,12 +62,7 @@ def hybrid_node_cut(gds_dir: Path, out_dir: Path, net="X"):
     from ucellaudit.cells import fa16
     from ucellaudit.cells.placement import sd_box
 
-    cell_name = fa16.FA16_1.name
-    out_dir.mkdir(parents=True, exist_ok=True)
-    library = gdscell.read_layout(gds_dir / f"{T.LIB}.gds")
-    for layout, path in ((library, out_dir / f"{T.LIB}.gds"),
-                         (gdscell.read_layout(gds_dir / f"{cell_name}.gds"), out_dir / f"{cell_name}.gds")):
-        cell = layout.cell(cell_name)
+    def edit(layout, cell):
         li1 = gdscell.region(cell, "li1.drawing")
         mcon = cell.shapes(layout.find_layer(*T.LAYERS["mcon.drawing"]))
         cut = 0
@@ -66,11 +75,29 @@ def hybrid_node_cut(gds_dir: Path, out_dir: Path, net="X"):
                         mcon.erase(shape)
                         cut += 1
         assert cut, f"no mcon on the nfet source/drain li1 of {net}"
-        layout.write(str(path))
-    for spec in CELLS:
-        if spec.name != cell_name:
-            (out_dir / f"{spec.name}.gds").write_bytes((gds_dir / f"{spec.name}.gds").read_bytes())
-    return out_dir
+    return library_with_cell_edited(gds_dir, fa16.FA16_1.name, out_dir, edit)
+
+
+def pins_swapped(gds_dir: Path, out_dir: Path, cell_name: str, pins=("D", "SCD")):
+    """`cell_name` with the labels of two pins exchanged by name (every text of one renamed to the
+    other; no shape moves), so each pin shape now names the other's net.  Writes every cell's GDS
+    and the library GDS into out_dir, and the LEF regenerated from that library GDS (its pins follow
+    the labels, so the views still agree).  Returns (out_dir, the LEF)."""
+    first, second = pins
+
+    def edit(layout, cell):
+        swapped = 0
+        for layer in layout.layer_indexes():
+            shapes = cell.shapes(layer)
+            for shape in [s for s in shapes.each() if s.is_text() and s.text_string in pins]:
+                text = shape.text.dup()
+                text.string = second if text.string == first else first
+                shapes.replace(shape, text)
+                swapped += 1
+        names = {s.text_string for layer in layout.layer_indexes() for s in cell.shapes(layer).each() if s.is_text()}
+        assert swapped >= 2 and set(pins) <= names, f"{cell_name}: no labels of both {first} and {second}"
+    out = library_with_cell_edited(gds_dir, cell_name, out_dir, edit)
+    return out, with_lef(out / f"{T.LIB}.gds", out)["lef"]
 
 
 def liberty_delay_halved(liberty: Path, out: Path, cell_name: str, output: str, related_pin: str,

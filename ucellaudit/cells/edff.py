@@ -10,7 +10,7 @@ from .spec import BODY_PINS, POWER_PINS, CellSpec, Flop, Pin
 
 SITES = 19
 MUX = Mux(select="DE", select_n="DEN", data_select="DE", data="D", data2="S")
-PINS = (Pin("CLK", "INPUT"), Pin("D", "INPUT"), Pin("DE", "INPUT"), Pin("Q", "OUTPUT"))
+PINS = (Pin("CLK", "INPUT", "CLOCK"), Pin("D", "INPUT"), Pin("DE", "INPUT"), Pin("Q", "OUTPUT"))
 
 EDFF_1 = CellSpec(
     base="edff_1", sites=SITES, lef_class="CORE",

@@ -9,7 +9,7 @@ from .spec import BODY_PINS, POWER_PINS, CellSpec, Flop, Pin
 
 SITES = 19
 MUX = Mux(select="SCE", select_n="SCEN", data_select="SCEN", data="D", data2="SCD")
-PINS = (Pin("CLK", "INPUT"), Pin("D", "INPUT"), Pin("SCD", "INPUT"), Pin("SCE", "INPUT"), Pin("Q", "OUTPUT"))
+PINS = (Pin("CLK", "INPUT", "CLOCK"), Pin("D", "INPUT"), Pin("SCD", "INPUT"), Pin("SCE", "INPUT"), Pin("Q", "OUTPUT"))
 
 SDFF_1 = CellSpec(
     base="sdff_1", sites=SITES, lef_class="CORE",

@@ -10,7 +10,12 @@ from ..tech import T
 class Pin:
     name: str
     direction: str            # LEF DIRECTION: INPUT, OUTPUT, INOUT
-    use: str = "SIGNAL"       # LEF USE: SIGNAL, POWER, GROUND
+    use: str = "SIGNAL"       # LEF USE: SIGNAL, CLOCK, POWER, GROUND
+
+    @property
+    def supply(self):
+        """A power or body pin (POWER, GROUND), not a signal (SIGNAL, CLOCK)."""
+        return self.use in ("POWER", "GROUND")
 
 
 @dataclass(frozen=True)
@@ -53,7 +58,7 @@ class CellSpec:
         return T.snap(self.sites * T.SITE_WIDTH)
 
     def pins_of(self, direction):
-        return [p.name for p in self.pins if p.direction == direction and p.use == "SIGNAL"]
+        return [p.name for p in self.pins if p.direction == direction and not p.supply]
 
     @property
     def kind(self):

@@ -19,6 +19,10 @@ index_1 ends at the transition OpenSTA computes at the pin from the driver's own
 pin's declared capacitance (sta_pin_transition), so that every transition STA derives for the
 named driver lies inside the tables.
 
+Every deck of the library (these, and the flip-flops' and tie cells' of sequential.py and tie.py)
+runs in one pool of as many ngspice processes as there are cores (drive): a job yields the runs it
+needs next, so that the flip-flops' searches, round after round, share the cores with the rest.
+
 Tables per (related pin, output, sense) hold the maximum over the side-input states of that sense,
 every state simulated at every grid point.  What each entry means (energies, capacitances, leakage)
 is written in the Liberty header (writer.py); every deck is checked for outputs that have not
@@ -26,7 +30,7 @@ settled within their window and for time steps too coarse for their transitions.
 """
 import itertools
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -159,7 +163,8 @@ class LibraryTiming:
 
 
 def logic_cells():
-    return [spec for spec in CELLS if spec.functions]
+    """The combinational cells: outputs a function of their inputs (this module's tables)."""
+    return [spec for spec in CELLS if spec.kind == "combinational"]
 
 
 def sweep_of(cell: str) -> Sweep:
@@ -370,10 +375,69 @@ class DeckResult:
     seconds: float               # wall time of its ngspice run
 
 
-def run_deck(deck: Deck, netlists: dict, run_dir: Path) -> DeckResult:
+@dataclass(frozen=True)
+class Run:
+    """One ngspice run: its deck and its folder (under its job's)."""
+    text: str
+    folder: str
+
+
+@dataclass
+class Job:
+    """Runs that depend on earlier runs' figures: `steps` yields lists of Runs and receives each list's
+    measurements ({meas name: value} per Run); what it returns is the job's result.  Ready runs of
+    lower `priority` start first."""
+    folder: Path
+    steps: object
+    priority: float = 0.0
+
+
+def _timed_simulate(text: str, folder: Path) -> tuple[dict, float]:
     start = time.monotonic()
-    meas = ngspice.simulate(deck_text(deck, netlists), run_dir)
-    return DeckResult(deck, meas, time.monotonic() - start)
+    return ngspice.simulate(text, folder), time.monotonic() - start
+
+
+def drive(jobs: list, workers: int) -> list[tuple]:
+    """Run every job's runs on `workers` ngspice processes at a time (one thread each), a job's next
+    runs as soon as its last ones are done.  Returns [(result, seconds of its runs)] in job order."""
+    results, seconds = [None] * len(jobs), [0.0] * len(jobs)
+    ready, waiting, running, order = [], {}, {}, itertools.count()
+
+    def advance(n, measurements):
+        try:
+            runs = jobs[n].steps.send(measurements)
+        except StopIteration as stop:
+            results[n] = stop.value
+            return
+        if not runs:
+            raise AuditError(f"{jobs[n].folder}: a job asked for no runs")
+        waiting[n] = [None] * len(runs)
+        ready.extend((jobs[n].priority, next(order), n, k, run) for k, run in enumerate(runs))
+        ready.sort(key=lambda r: r[:2])
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for n in range(len(jobs)):
+            advance(n, None)
+        while ready or running:
+            while ready and len(running) < workers:
+                _, _, n, k, run = ready.pop(0)
+                running[pool.submit(_timed_simulate, run.text, jobs[n].folder / run.folder)] = (n, k)
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                n, k = running.pop(future)
+                waiting[n][k], spent = future.result()
+                seconds[n] += spent
+                if all(m is not None for m in waiting[n]):
+                    advance(n, waiting.pop(n))
+    return list(zip(results, seconds))
+
+
+def _deck_job(deck: Deck, netlists: dict, folder: Path) -> Job:
+    """A logic cell's deck as a job of one run (its result the measurements); longest first."""
+    def steps():
+        meas, = yield [Run(deck_text(deck, netlists), "")]
+        return meas
+    return Job(folder, steps(), -_cost(deck, netlists))
 
 
 def check_edge(where: str, edge: Edge, step: float, cross: float, transition: float):
@@ -576,40 +640,64 @@ def fold(spec, corner: bench.Corner, results: list, driver=None) -> CellTiming:
                       sum(r.seconds for r in results))
 
 
-def characterize_library(gds_dir: Path, run_dir: Path, corners=None, cells=None) -> dict:
-    """Characterize the logic cells (or `cells`) at `corners` (default all of T.CORNERS).
+def characterized_cells():
+    """The cells the Liberty characterizes: combinational, sequential and tie (not tap or fill)."""
+    return [spec for spec in CELLS if spec.kind in ("combinational", "sequential", "tie")]
 
-    Extracts each cell (and each input driver) once into <run_dir>/<cell>/, then runs its decks,
-    one per load class and corner, in <run_dir>/<cell>/<corner>/<class>/, as many at a time as there
-    are cores, longest first.  Returns {corner name: LibraryTiming}.
+
+def characterize_library(gds_dir: Path, run_dir: Path, corners=None, cells=None) -> dict:
+    """Characterize every characterized cell (or `cells`) at `corners` (default all of T.CORNERS).
+
+    Extracts each cell (and each input driver) once into <run_dir>/<cell>/, then runs its decks in
+    <run_dir>/<cell>/<corner>/..., as many at a time as there are cores.  Returns {corner name:
+    LibraryTiming}.
     """
     run_dir = Path(run_dir).resolve()
     corners = [bench.Corner.of(c) for c in (corners or T.CORNERS)]
-    specs = [by_name(c) for c in cells] if cells else logic_cells()
+    specs = [by_name(c) for c in cells] if cells else characterized_cells()
     needed = {s.name for s in specs} | {s.input_driver for s in specs if s.input_driver}
     netlists = {name: bench.extract_cell(name, gds_dir, run_dir / name) for name in sorted(needed)}
     return characterize(specs, netlists, corners, run_dir)
 
 
 def characterize(specs, netlists: dict, corners, run_dir: Path) -> dict:
-    """Run the decks of `specs` at `corners` on `netlists` ({cell: CellNetlist}, drivers included).
-    An input driver is characterized too (its tables set a driven cell's index_1), but only `specs`
-    are returned."""
+    """Run the decks of `specs` at `corners` on `netlists` ({cell: CellNetlist}, drivers included), all
+    in one pool sharing the cores: a logic cell's decks (longest first), a flop's clock-to-Q, static and
+    search jobs (sequential.py; the searches first, their rounds being the longest chain), a tie cell's
+    operating point (tie.py).  An input driver is characterized too (its tables set a driven cell's
+    index_1), but only `specs` are returned: CellTiming, FlopTiming or TieTiming, in the order given."""
+    from . import sequential, tie                 # they build on this module's settings
     version = bench.ngspice_version(run_dir)
     names = [s.name for s in specs]
     simulated = [by_name(n) for n in dict.fromkeys([s.input_driver for s in specs if s.input_driver] + names)]
-    jobs = [(spec, corner, deck) for corner in corners for spec in simulated for deck in decks_of(spec, corner)]
-    order = sorted(range(len(jobs)), key=lambda n: -_cost(jobs[n][2], netlists))
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), cores()))) as pool:
-        futures = {n: pool.submit(run_deck, jobs[n][2], netlists, run_dir / jobs[n][0].name / jobs[n][1].name
-                                  / jobs[n][2].name) for n in order}
-        results = [futures[n].result() for n in range(len(jobs))]
+    jobs, owners = [], []
+    for corner, spec in itertools.product(corners, simulated):
+        folder = Path(run_dir) / spec.name / corner.name
+        if spec.kind == "combinational":
+            mine = [_deck_job(deck, netlists, folder / deck.name) for deck in decks_of(spec, corner)]
+        elif spec.kind == "sequential":
+            mine = sequential.jobs(spec, corner, netlists[spec.name], folder)
+        elif spec.kind == "tie":
+            mine = [Job(folder, tie.steps(spec, corner, netlists[spec.name]))]
+        else:
+            raise AuditError(f"{spec.name}: a {spec.kind} cell has no Liberty figures to characterize")
+        jobs += mine
+        owners += [(spec, corner)] * len(mine)
+    done = drive(jobs, max(1, min(len(jobs), cores())))
     out = {}
     for corner in corners:
         folded = {}
         for spec in simulated:           # drivers first
-            mine = [r for (s, c, _), r in zip(jobs, results) if s is spec and c == corner]
-            folded[spec.name] = fold(spec, corner, mine, folded.get(spec.input_driver))
+            mine = [(job, result) for job, owner, result in zip(jobs, owners, done) if owner == (spec, corner)]
+            seconds = sum(spent for _, (_, spent) in mine)
+            if spec.kind == "combinational":
+                results = [DeckResult(deck, meas, spent) for deck, (_, (meas, spent))
+                           in zip(decks_of(spec, corner), mine)]
+                folded[spec.name] = fold(spec, corner, results, folded.get(spec.input_driver))
+            elif spec.kind == "sequential":
+                folded[spec.name] = sequential.fold(spec, corner, [result for _, (result, _) in mine], seconds)
+            else:
+                folded[spec.name] = tie.TieTiming(spec.name, mine[0][1][0], seconds)
         timings = [folded[n] for n in names]
         out[corner.name] = LibraryTiming(corner, timings, version, seconds={t.cell: t.seconds for t in timings})
     return out

@@ -1,5 +1,8 @@
 """Every Liberty entry of the logic cells against an independent simulation at a point off the grid.
 
+The flip-flops and the tie cell have their own benches (flop_check.py); simulate_library,
+check_library, report and main cover every cell with a Liberty function or a flip-flop.
+
 Independent of the characterizer (ucellaudit/liberty/bench.py, characterize.py, writer.py): the
 decks are filled from the hand-written templates benches/liberty_check_*.sp, the waveforms come
 back through ngspice's `wrdata`, and every figure is measured here with numpy (crossings,
@@ -37,7 +40,7 @@ import string
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -70,12 +73,14 @@ VECTORS_PER_FILE = 16               # columns of one wrdata file
 # the larger of relative * |simulated| and the floor.  Units: ns, pF, pJ, nW.  The energy floor,
 # 0.2 fJ, is what 0.06 fF charged to 1.8 V takes: below the smallest coupling an input has to an
 # output, and a twentieth of the inverter's rise energy, so a swap of rise and fall stays visible.
+# The leakage floor, 1e-6 nW, is the Liberty's print resolution: the tie cell draws no VPWR current
+# but numerical noise (1e-18 A), and the smallest other leakage figure is 200 times the floor.
 TOLERANCES = {
     "delay": (0.05, 0.002),
     "transition": (0.05, 0.002),
     "capacitance": (0.05, 0.0),
     "energy": (0.10, 0.0002),
-    "leakage": (0.10, 0.0),
+    "leakage": (0.10, 1e-6),
 }
 DRIVEN_RAMP_NS = 0.3                # a driven cell's point: its driver's input ramp (20-80 %), which puts
                                     # the pin transitions inside the hybrid's index_1 at both corners
@@ -90,9 +95,13 @@ RAILS = {"VGND": "0", "VPB": "vdd", "VNB": "0"}   # VPWR: the instance's own sou
 SENSES = {"positive_unate": (True,), "negative_unate": (False,), "non_unate": (True, False)}
 
 
+# The flip-flops' timing constraints (flop_check.py): times, gated as the delays are.
+CONSTRAINT_TOLERANCES = {entry: TOLERANCES["delay"] for entry in ("setup", "hold", "min_pulse_width")}
+
+
 def within(entry: str, simulated: float, liberty: float) -> bool:
     """The gate: |Liberty - simulated| <= max(relative * |simulated|, floor) of the entry type."""
-    relative, floor = TOLERANCES[entry]
+    relative, floor = {**TOLERANCES, **CONSTRAINT_TOLERANCES}[entry]
     return abs(liberty - simulated) <= max(relative * abs(simulated), floor) * (1 + 1e-9)
 
 
@@ -164,6 +173,7 @@ class CellCheck:
     figures: list
     claims: list                 # Figure of the driver claim (entry "delay", what names the driver)
     seconds: float
+    margins: list = field(default_factory=list)   # flop_check.Margin of a flip-flop's setup and hold
 
     @property
     def failed(self):
@@ -282,12 +292,13 @@ def plan(spec, library) -> list[Probe]:
 # ---------------------------------------------------------------- the deck
 
 
-def _template(name: str, **values) -> str:
-    """benches/liberty_check_<name>.sp with `values` filled in."""
-    return string.Template((BENCHES / f"liberty_check_{name}.sp").read_text()).substitute(values)
+def template(name: str, prefix: str = "liberty_check", **values) -> str:
+    """benches/<prefix>_<name>.sp with `values` filled in."""
+    return string.Template((BENCHES / f"{prefix}_{name}.sp").read_text()).substitute(values)
 
 
-def _ports(netlist: Netlist, nets: dict) -> str:
+def port_nets(netlist: Netlist, nets: dict) -> str:
+    """The instance's nets in the netlist's port order: `nets` {port: net}, the rails for the rest."""
     return " ".join(nets.get(p) or RAILS[p] for p in netlist.ports)
 
 
@@ -299,8 +310,8 @@ def probe_text(probe: Probe, spec, netlists: dict, volts: float) -> str:
             **{o: f"{key}_{o.lower()}" for o in outputs}}
     side = " ".join(f"{p}={v}" for p, v in probe.state) or "-"
     if probe.kind == "leakage":
-        return _template("dc", key=key, what=f"DC, inputs {side}", volts=f"{volts:.3f}",
-                         ports=_ports(netlist, nets), cell=netlist.cell)
+        return template("dc", key=key, what=f"DC, inputs {side}", volts=f"{volts:.3f}",
+                        ports=port_nets(netlist, nets), cell=netlist.cell)
     nets[probe.pin] = f"{key}_in"
     loads = "\n".join(f"C{key}_{o.lower()} {key}_{o.lower()} 0 {probe.load_pf:.6g}p" for o in outputs)
     what = (f"{probe.kind}: {probe.pin} {'rising' if probe.rising else 'falling'}, other inputs {side}, "
@@ -309,19 +320,19 @@ def probe_text(probe: Probe, spec, netlists: dict, volts: float) -> str:
             f"every output loaded by {probe.load_pf:g} pF")
     ramp_end = EDGE_AT_S + probe.ramp_ns * 1e-9 / (HIGH - LOW)
     high = probe.rising
-    fields = dict(key=key, what=what, volts=f"{volts:.3f}", ports=_ports(netlist, nets), cell=netlist.cell,
+    fields = dict(key=key, what=what, volts=f"{volts:.3f}", ports=port_nets(netlist, nets), cell=netlist.cell,
                   loads=loads, t0=f"{EDGE_AT_S:.6e}", t1=f"{ramp_end:.6e}")
     if probe.driver:
         driver = by_name(probe.driver)
         d_in, d_out = driver.pins_of("INPUT")[0], driver.pins_of("OUTPUT")[0]
         if parse(driver.functions[d_out]).evaluate({d_in: 1}) == 0:
             high = not high                  # an inverting driver gets the opposite ramp
-        fields.update(driver=probe.driver, driver_ports=_ports(
+        fields.update(driver=probe.driver, driver_ports=port_nets(
             netlists[probe.driver], {d_in: f"{key}_src", d_out: f"{key}_drv", "VPWR": "vdd"}),
             net=(f"* the pin net's other fanout, on the driver's side of the current source\n"
                  f"C{key}_net {key}_drv 0 {probe.net_pf:.6g}p") if probe.net_pf else "* nothing else on the pin net")
     v0, v1 = (0.0, volts) if high else (volts, 0.0)
-    return _template("driven" if probe.driver else "ramp", v0=f"{v0:.3f}", v1=f"{v1:.3f}", **fields)
+    return template("driven" if probe.driver else "ramp", v0=f"{v0:.3f}", v1=f"{v1:.3f}", **fields)
 
 
 def probe_vectors(probe: Probe) -> dict:
@@ -335,22 +346,32 @@ def probe_vectors(probe: Probe) -> dict:
             **{output: f"v({key}_{output.lower()})" for output, _ in probe.moved}}
 
 
-def deck(spec, netlists: dict, corner: str, probes: list, step_s: float, settle_s: float) -> tuple[str, list]:
-    """The deck of `probes` and its data files [(file name, [(probe key, quantity), ...])]."""
+def deck_head(cell: str, netlists: dict, corner: str) -> str:
+    """The head of a deck: models and temperature of the corner, the netlists, the shared rail."""
     section, volts, celsius = T.CORNERS[corner]
     includes = "\n".join(f'.include "{path}"' for path in dict.fromkeys(n.path for n in netlists.values()))
-    parts = [_template("head", title=f"{spec.name} Liberty check at {corner}", corner=corner,
-                       section=section, volts=f"{volts:.3f}", celsius=f"{celsius:.1f}",
-                       models=kit.spice_models(), includes=includes)]
-    parts += [probe_text(p, spec, netlists, volts) for p in probes]
-    columns = [(p.key, q, v) for p in probes for q, v in probe_vectors(p).items()]
+    return template("head", title=f"{cell} Liberty check at {corner}", corner=corner, section=section,
+                    volts=f"{volts:.3f}", celsius=f"{celsius:.1f}", models=kit.spice_models(), includes=includes)
+
+
+def deck_run(columns: list, step_s: float, stop_s: float) -> tuple[str, list]:
+    """The transient to stop_s with steps of at most step_s, writing `columns` [(instance key, quantity,
+    ngspice vector)]; and its data files [(file name, [(instance key, quantity), ...])]."""
     files, writes = [], []
     for n in range(0, len(columns), VECTORS_PER_FILE):
         chunk = columns[n:n + VECTORS_PER_FILE]
         files.append((f"data{n // VECTORS_PER_FILE:03d}.txt", [(k, q) for k, q, _ in chunk]))
         writes.append(f"wrdata {files[-1][0]} {' '.join(v for _, _, v in chunk)}")
+    return template("run", step=f"{step_s:g}", stop=f"{stop_s:.6e}", writes="\n".join(writes)), files
+
+
+def deck(spec, netlists: dict, corner: str, probes: list, step_s: float, settle_s: float) -> tuple[str, list]:
+    """The deck of `probes` and its data files [(file name, [(probe key, quantity), ...])]."""
+    volts = T.CORNERS[corner][1]
+    columns = [(p.key, q, v) for p in probes for q, v in probe_vectors(p).items()]
     stop = EDGE_AT_S + max(p.ramp_ns for p in probes) * 1e-9 / (HIGH - LOW) + settle_s
-    parts.append(_template("run", step=f"{step_s:g}", stop=f"{stop:.6e}", writes="\n".join(writes)))
+    run, files = deck_run(columns, step_s, stop)
+    parts = [deck_head(spec.name, netlists, corner)] + [probe_text(p, spec, netlists, volts) for p in probes] + [run]
     return "\n".join(parts), files
 
 
@@ -396,9 +417,10 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> float:
     return float(t[k] + (t[k + 1] - t[k]) * -s[k] / (s[k + 1] - s[k]))
 
 
-def integral(t: np.ndarray, i: np.ndarray) -> float:
-    """The integral of i from the edges' start to the end of the run."""
-    w = t >= EDGE_AT_S
+def integral(t: np.ndarray, i: np.ndarray, start: float = EDGE_AT_S, end: float = np.inf) -> float:
+    """The integral of i from `start` (the edges' start) to `end` (the end of the run); each end a
+    time point of the run (a ramp's corner is one)."""
+    w = (t >= start) & (t <= end)
     return float(np.trapezoid(i[w], t[w]))
 
 
@@ -468,7 +490,7 @@ def _worst(pairs):
     return max(pairs, key=lambda p: p[0] - p[1])
 
 
-def _at(table, slew: float, load: float) -> float:
+def table_at(table, slew: float, load: float) -> float:
     """The table interpolated at (slew, load); NaN (a failed figure) outside its grid."""
     try:
         return table.interpolate(slew, load)
@@ -487,11 +509,12 @@ def _extrapolated(table, slew: float, load: float) -> float:
                  + (1 - u) * v * z[i, j + 1] + u * v * z[i + 1, j + 1])
 
 
-def _missing(entry, what):
+def missing_figure(entry: str, what: str) -> Figure:
+    """A failed figure for an entry the Liberty lacks."""
     return Figure(entry, f"{what}: not in the Liberty", float("nan"), float("nan"))
 
 
-def timing_figures(spec, library_cell, edges: list, entries=("delay", "transition"), at=_at) -> list:
+def timing_figures(spec, library_cell, edges: list, entries=("delay", "transition"), at=table_at) -> list:
     """Per timing group and output edge: the largest over the states of its sense; `at` reads a table."""
     figures = []
     for output in spec.pins_of("OUTPUT"):
@@ -506,7 +529,8 @@ def timing_figures(spec, library_cell, edges: list, entries=("delay", "transitio
                     if entry not in entries:
                         continue
                     if not chosen or table not in timing.tables:
-                        figures.append(_missing(entry, f"{group} {table}" + ("" if chosen else " (no such state)")))
+                        what = f"{group} {table}" + ("" if chosen else " (no such state)")
+                        figures.append(missing_figure(entry, what))
                         continue
                     sim, lib, e = _worst([(getattr(e, value), at(timing.tables[table], e.pin_transition,
                                                                  e.probe.load_pf), e) for e in chosen])
@@ -525,10 +549,10 @@ def power_figures(spec, library_cell, edges: list) -> list:
         for up, table in ((True, "rise_power"), (False, "fall_power")):
             what = f"{output} from {pin} {table}"
             if not groups or table not in groups[0].tables:
-                figures.append(_missing("energy", what))
+                figures.append(missing_figure("energy", what))
                 continue
-            sim, lib, e = _worst([(e.energy, _at(groups[0].tables[table], e.pin_transition, e.probe.load_pf), e)
-                                  for e in mine if e.output_rising == up])
+            sim, lib, e = _worst([(e.energy, table_at(groups[0].tables[table], e.pin_transition,
+                                                      e.probe.load_pf), e) for e in mine if e.output_rising == up])
             figures.append(Figure("energy", what, sim, lib, e.pin_transition, e.probe.load_pf))
     return figures
 
@@ -553,7 +577,7 @@ def capacitance_figures(spec, library_cell, charges: list) -> list:
         mine = [(p, c, slew) for p, c, slew in charges if p.pin == pin]
         if spec.input_driver:
             if library_pin.max_transition is None:
-                figures.append(_missing("capacitance", f"{pin} max_transition"))
+                figures.append(missing_figure("capacitance", f"{pin} max_transition"))
                 continue
             by_edge = {}
             for p, c, slew in mine:
@@ -568,7 +592,7 @@ def capacitance_figures(spec, library_cell, charges: list) -> list:
         for name, value in (("capacitance", whole), ("rise_capacitance", rise), ("fall_capacitance", fall)):
             liberty = library_pin.capacitances.get(name)
             if liberty is None:
-                figures.append(_missing("capacitance", f"{pin} {name}"))
+                figures.append(missing_figure("capacitance", f"{pin} {name}"))
             else:
                 figures.append(Figure("capacitance", f"{pin} {name}", value, liberty, load=load))
     return figures
@@ -587,12 +611,12 @@ def leakage_figures(spec, library_cell, leakage: dict) -> list:
             figures.append(Figure("leakage", f"leakage_power when {when}: {len(states)} input states",
                                   float("nan"), value))
     covered = {s for when in groups for s in leakage if parse(when).evaluate(dict(s))}
-    figures += [_missing("leakage", f"leakage_power when {'&'.join(p if v else '!' + p for p, v in s)}")
+    figures += [missing_figure("leakage", "leakage_power when " + "&".join(p if v else "!" + p for p, v in s))
                 for s in leakage if s not in covered]
     total = library_cell.leakage
     mean = float(np.mean(list(leakage.values())))
     figures.append(Figure("leakage", "cell_leakage_power", mean, total) if total is not None
-                   else _missing("leakage", "cell_leakage_power"))
+                   else missing_figure("leakage", "cell_leakage_power"))
     return figures
 
 
@@ -606,7 +630,7 @@ def judge(simulation: Simulation, spec, library_cell) -> CellCheck:
     if spec.input_driver:
         alone = [e for e in timing if not e.probe.net_pf]
         claim = [e for e in simulation.edges if e.probe.kind == "claim"]
-        for driver, edges, at in ((spec.input_driver, alone, _at), (REPORTED_DRIVER, claim, _extrapolated)):
+        for driver, edges, at in ((spec.input_driver, alone, table_at), (REPORTED_DRIVER, claim, _extrapolated)):
             for f in timing_figures(spec, library_cell, edges, ("delay",), at):
                 f.what = f"{f.what} through {driver}"
                 claims.append(f)
@@ -624,12 +648,19 @@ def liberty_path(corner: str, lib_dir: Path = LIBERTY_DIR) -> Path:
     return Path(lib_dir) / f"{T.LIB}__{corner}.lib"
 
 
+def checked_cells() -> list:
+    """The cells the check covers: every cell with a Liberty function or a flip-flop."""
+    return [s for s in CELLS if s.kind != "physical"]
+
+
 def simulate_library(gds_dir: Path, run_dir: Path, cells=None, corners=None, lib_dir: Path = LIBERTY_DIR) -> dict:
-    """{(cell, corner): Simulation} of the logic cells (or `cells`) at `corners` (default all): the
-    points come from the Liberty files in lib_dir; one ngspice job per cell and corner, as many at a
-    time as there are cores."""
+    """{(cell, corner): Simulation (a logic cell) or flop_check.FlopSimulation (a flip-flop or a tie
+    cell)} of the checked cells (or `cells`) at `corners` (default all): the points come from the
+    Liberty files in lib_dir; every ngspice job of every cell and corner in one pool, as many at a
+    time as there are cores, the flip-flops' searches (several runs in a row) first."""
+    from . import flop_check           # it builds on this module
     run_dir = Path(run_dir).resolve()
-    specs = [by_name(c) for c in cells] if cells else [s for s in CELLS if s.functions]
+    specs = [by_name(c) for c in cells] if cells else checked_cells()
     corners = list(corners or T.CORNERS)
     libraries = {c: read_liberty(liberty_path(c, lib_dir)) for c in corners}
     for library in libraries.values():
@@ -638,32 +669,47 @@ def simulate_library(gds_dir: Path, run_dir: Path, cells=None, corners=None, lib
             raise AuditError(f"{library.path}: no cell {', '.join(missing)}")
     netlists = {s.name: netlists_of(s, gds_dir, run_dir / s.name / "extract") for s in specs}
     cells = [(s, c) for s in specs for c in corners]
-    jobs = [(k, *job) for k, (s, c) in enumerate(cells)
-            for job in simulation_jobs(s, libraries[c], netlists[s.name], c, run_dir / s.name / c)]
+    jobs = []                                   # (cell index, the job's place in the queue, callable)
+    for k, (s, c) in enumerate(cells):
+        where = run_dir / s.name / c
+        if s.kind == "combinational":
+            jobs += [(k, 1, lambda job=job: (job[2], *timed_run(job[0], job[1], job[3])))
+                     for job in simulation_jobs(s, libraries[c], netlists[s.name], c, where)]
+        else:
+            jobs += [(k, int(n > 0), job) for n, job in enumerate(
+                flop_check.simulation_jobs(s, libraries[c], netlists[s.name][s.name], c, where))]
+    jobs.sort(key=lambda job: job[1])
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), cores()))) as pool:
-        done = list(pool.map(lambda job: timed_run(job[1], job[2], job[4]), jobs))
+        done = list(pool.map(lambda job: job[2](), jobs))
     results = {k: [] for k in range(len(cells))}
-    for (k, _, _, probes, _), (waves, seconds) in zip(jobs, done):
-        results[k].append((probes, waves, seconds))
-    return {(s.name, c): measure(s, c, results[k]) for k, (s, c) in enumerate(cells)}
+    for (k, _, _), result in zip(jobs, done):
+        results[k].append(result)
+    return {(s.name, c): measure(s, c, results[k]) if s.kind == "combinational"
+            else flop_check.simulation(s.name, c, results[k]) for k, (s, c) in enumerate(cells)}
 
 
 def check_library(gds_dir: Path, run_dir: Path, cells=None, corners=None, lib_dir: Path = LIBERTY_DIR) -> list:
-    """CellCheck per logic cell (or `cells`) and corner against the Liberty files in lib_dir."""
+    """CellCheck per checked cell (or `cells`) and corner against the Liberty files in lib_dir."""
+    from . import flop_check           # it builds on this module
     simulations = simulate_library(gds_dir, run_dir, cells, corners, lib_dir)
     libraries = {c: read_liberty(liberty_path(c, lib_dir)) for c in {c for _, c in simulations}}
-    return [judge(sim, by_name(cell), libraries[corner].cells[cell]) for (cell, corner), sim in simulations.items()]
+    return [(judge if by_name(cell).kind == "combinational" else flop_check.judge)(
+        sim, by_name(cell), libraries[corner].cells[cell]) for (cell, corner), sim in simulations.items()]
 
 
-def _worst_error(figures, entry) -> str:
+def worst_error(figures, entry) -> str:
     """The largest difference (Liberty - simulated) / simulated of an entry type, signed."""
     errors = [f.error for f in figures if f.entry == entry]
     return f"{max(errors, key=abs) * 100:+.1f} %" if errors else "-"
 
 
 def report(checks: list) -> str:
-    """The short Markdown report: per cell and corner the largest difference per entry type and the
-    run time, the driver claim per arc, and every failed figure."""
+    """The short Markdown report: per logic cell and corner the largest difference per entry type and
+    the run time, the driver claim per arc, the flip-flops' and the tie cell's section, and every
+    failed figure."""
+    from . import flop_check           # it builds on this module
+    logic = [c for c in checks if by_name(c.cell).kind == "combinational"]
+    flops = [c for c in checks if by_name(c.cell).kind != "combinational"]
     tolerance = ", ".join(f"{k} {r * 100:g} %" + (f" or {f:g}" if f else "") for k, (r, f) in TOLERANCES.items())
     entries = list(TOLERANCES)
     lines = ["# Liberty check", "",
@@ -680,11 +726,11 @@ def report(checks: list) -> str:
              "| cell | corner | figures | failed | " + " | ".join(entries) + " | ngspice s |",
              "|---" * (len(entries) + 5) + "|"]
     lines += [f"| {c.cell} | {c.corner} | {len(c.figures)} | {len(c.failed)} | "
-              + " | ".join(_worst_error(c.figures, e) for e in entries) + f" | {c.seconds:.1f} |" for c in checks]
+              + " | ".join(worst_error(c.figures, e) for e in entries) + f" | {c.seconds:.1f} |" for c in logic]
     lines.append("")
-    lines += [f"{corner}: {sum(c.seconds for c in checks if c.corner == corner):.0f} s of ngspice in all."
-              for corner in dict.fromkeys(c.corner for c in checks)]
-    for c in [c for c in checks if c.claims]:
+    lines += [f"{corner}: {sum(c.seconds for c in logic if c.corner == corner):.0f} s of ngspice in all."
+              for corner in dict.fromkeys(c.corner for c in logic)]
+    for c in [c for c in logic if c.claims]:
         drivers = list(dict.fromkeys(f.what.rsplit(" through ", 1)[1] for f in c.claims))
         arcs = list(dict.fromkeys(f.what.rsplit(" through ", 1)[0] for f in c.claims))
         by = {tuple(f.what.rsplit(" through ", 1)): f for f in c.claims}
@@ -698,10 +744,13 @@ def report(checks: list) -> str:
                   "|---" * (1 + 2 * len(drivers)) + "|"]
         lines += ["| " + a + " | " + " | ".join(f"{by[a, d].slew:.4f} | {by[a, d].error * 100:+.1f} %"
                                                for d in drivers) + " |" for a in arcs]
+    if flops:
+        lines += flop_check.report_section(flops)
     failed = [(c, f) for c in checks for f in c.failed]
     lines += ["", "## Failed figures", ""]
     lines += [f"- {c.cell} {c.corner}: {f.what}: simulated {f.simulated:.5g}, Liberty {f.liberty:.5g}"
-              for c, f in failed] or ["None."]
+              for c, f in failed] + [f"- {c.cell} {c.corner}: {m.what}: the margin test failed"
+                                     for c in checks for m in c.margins if m.passed is False] or ["None."]
     return "\n".join(lines) + "\n"
 
 
@@ -711,7 +760,7 @@ def main(argv=None) -> int:
     parser.add_argument("--gds-dir", type=Path, default=REPO / "build" / "gds", help="the built cells' GDS files")
     parser.add_argument("--run-dir", type=Path, default=REPO / "build" / "liberty_check")
     parser.add_argument("--report", type=Path, default=REPORT)
-    parser.add_argument("--cell", action="append", help="a logic cell (default: all)")
+    parser.add_argument("--cell", action="append", help="a logic, flip-flop or tie cell (default: all)")
     args = parser.parse_args(argv)
     try:
         checks = check_library(args.gds_dir, args.run_dir, args.cell)
@@ -721,7 +770,9 @@ def main(argv=None) -> int:
     args.report.parent.mkdir(parents=True, exist_ok=True)
     args.report.write_text(report(checks))
     failed = [f"{c.cell} {c.corner} {f.what}" for c in checks for f in c.failed]
-    print(f"{sum(len(c.figures) for c in checks)} figures, {len(failed)} failed; report {args.report}")
+    failed += [f"{c.cell} {c.corner} {m.what} margin" for c in checks for m in c.margins if m.passed is False]
+    print(f"{sum(len(c.figures) + len(c.margins) for c in checks)} figures and margin tests, {len(failed)} failed; "
+          f"report {args.report}")
     return 1 if failed else 0
 
 
