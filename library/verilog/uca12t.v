@@ -140,14 +140,14 @@ module uca12t_sdff_1 (CLK, D, SCD, SCE, Q
     assign Q = IQ;
     specify
         (posedge CLK => (Q : next_state)) = (0.32000, 0.35610);
-        $setuphold(posedge CLK, posedge D &&& check_D, 0.15913, -0.09593, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, negedge D &&& check_D, 0.20961, -0.06943, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, posedge SCD &&& check_SCD, 0.15928, -0.09747, notifier, , , CLK_delayed, SCD_delayed);
-        $setuphold(posedge CLK, negedge SCD &&& check_SCD, 0.21200, -0.07106, notifier, , , CLK_delayed, SCD_delayed);
-        $setuphold(posedge CLK, posedge SCE &&& check_SCE, 0.25498, -0.10386, notifier, , , CLK_delayed, SCE_delayed);
-        $setuphold(posedge CLK, negedge SCE &&& check_SCE, 0.21861, -0.08773, notifier, , , CLK_delayed, SCE_delayed);
-        $width(posedge CLK, 0.14381, 0, notifier);
-        $width(negedge CLK, 0.24138, 0, notifier);
+        $setuphold(posedge CLK, posedge D &&& check_D, 0.15774, -0.09592, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, negedge D &&& check_D, 0.20982, -0.07070, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, posedge SCD &&& check_SCD, 0.15833, -0.09789, notifier, , , CLK_delayed, SCD_delayed);
+        $setuphold(posedge CLK, negedge SCD &&& check_SCD, 0.21213, -0.07025, notifier, , , CLK_delayed, SCD_delayed);
+        $setuphold(posedge CLK, posedge SCE &&& check_SCE, 0.25524, -0.10392, notifier, , , CLK_delayed, SCE_delayed);
+        $setuphold(posedge CLK, negedge SCE &&& check_SCE, 0.21854, -0.08813, notifier, , , CLK_delayed, SCE_delayed);
+        $width(posedge CLK, 0.14372, 0, notifier);
+        $width(negedge CLK, 0.24128, 0, notifier);
     endspecify
 endmodule
 
@@ -177,12 +177,12 @@ module uca12t_edff_1 (CLK, D, DE, Q
     assign Q = IQ;
     specify
         (posedge CLK => (Q : next_state)) = (0.38750, 0.38220);
-        $setuphold(posedge CLK, posedge D &&& check_D, 0.16012, -0.09954, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, negedge D &&& check_D, 0.21958, -0.09222, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, posedge DE &&& check_DE, 0.26381, -0.12349, notifier, , , CLK_delayed, DE_delayed);
-        $setuphold(posedge CLK, negedge DE &&& check_DE, 0.17852, -0.09232, notifier, , , CLK_delayed, DE_delayed);
-        $width(posedge CLK, 0.19605, 0, notifier);
-        $width(negedge CLK, 0.24691, 0, notifier);
+        $setuphold(posedge CLK, posedge D &&& check_D, 0.16022, -0.09962, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, negedge D &&& check_D, 0.21897, -0.09230, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, posedge DE &&& check_DE, 0.26403, -0.12309, notifier, , , CLK_delayed, DE_delayed);
+        $setuphold(posedge CLK, negedge DE &&& check_DE, 0.17814, -0.09229, notifier, , , CLK_delayed, DE_delayed);
+        $width(posedge CLK, 0.19603, 0, notifier);
+        $width(negedge CLK, 0.24668, 0, notifier);
     endspecify
 endmodule
 

@@ -41,12 +41,14 @@ from .sequential_search import PUSHOUT, Outcome, stay_passes, switch_passes
 IQ = "IQ"                              # the stored value in next_state (the ff group's first name)
 SET_SLEW_NS = ch.SLEWS_NS[ch.CAP_SLEW]  # every edge that only sets a state (writes, data set long before)
 # Setup, hold: index_1 the data pin's transition, index_2 the clock's; min_pulse_width: index_1 the
-# clock's.  The kit's 3 x 3 (0.01, 0.5, 1.5) misses the independent check's 5 % or 2 ps at its point
-# (0.87, 0.87) on the extracted flops (hold fall_constraint of D and SCD at ss: 10.6 %); these four
-# points hold it there, at 1.8 times the search time.  Elsewhere in the table linear interpolation
-# between them still misses 5 % or 2 ps by up to 20 ps (a sweep of 9 transitions along each axis, ss,
-# schematic netlists: the constraints bend most below 0.35 ns of clock transition, where some cross zero).
-CONSTRAINT_SLEWS_NS = (0.01, 0.2, 0.75, 1.5)
+# clock's.  The independent check (flop_check.py) at the centre of the middle interval of each index finds
+# the kit's 3 x 3 (0.01, 0.5, 1.5) 10.6 % off at (0.87, 0.87) (hold fall_constraint of D and SCD at ss)
+# and a 4 x 4 (0.01, 0.2, 0.75, 1.5) 5.6 % off at (1.06, 1.06) (SCD, the same table); these five points
+# hold 5 % or 2 ps there, at 1.6 times the search time of the 4 x 4.  A sweep of 9 x 9 transitions of both
+# flops, extracted, tt and ss, shows where linear interpolation between them still misses 5 % or 2 ps: at
+# 8 % of the sweep's off-grid points, by up to 22 ps (SCE setup rise_constraint, ss, data 0.01 ns, clock
+# 0.75 ns), where the state that sets a constraint changes and the surface bends.
+CONSTRAINT_SLEWS_NS = (0.01, 0.2, 0.5, 1.0, 1.5)
 BENCH_LOAD = ch.CAP_LOAD               # Q's load on the search, power and capacitance benches: LOADS_PF[1]
 SETTLE_S = 1.5e-9                      # between the steps that set a state (ss, extracted: 1.3 ns to < 0.2 uA)
 WRITE_HOLD_S = 0.3e-9                  # the data pins move this long after the clock edge that writes q0

@@ -44,7 +44,7 @@ def liberty_path(lib_dir: Path, corner: str) -> Path:
 
 def _driven_notes(timing: LibraryTiming) -> list[str]:
     lines = []
-    for c in [c for c in timing.cells if getattr(c, "driver", "")]:
+    for c in [c for c in timing.cells if isinstance(c, ch.CellTiming) and c.driver]:
         sweep = ch.sweep_of(c.cell)
         ramps = ", ".join(f"{x:g}" for x in sweep.ramps)
         nets = ", ".join(f"{x:g}" for x in sweep.nets)
@@ -197,7 +197,8 @@ def _header(timing: LibraryTiming) -> list[str]:
 
 
 def _shapes(timing: LibraryTiming) -> list[tuple]:
-    return sorted({(len(c.slews), len(c.loads)) for c in timing.cells if hasattr(c, "loads")}, reverse=True)
+    return sorted({(len(c.slews), len(c.loads)) for c in timing.cells
+                   if isinstance(c, (ch.CellTiming, sq.FlopTiming))}, reverse=True)
 
 
 def _flops(timing: LibraryTiming) -> list:

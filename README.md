@@ -15,7 +15,8 @@ and sta), then runs `make test`.
 
 `make test` runs the stages of `tests/stages.py` one after the other, each only when the ones
 before it passed: `pytest -m central` (the adders, their driver `uca12t_buf_2` and their block),
-`pytest -m sequential` (flip-flops and latches, none yet), `pytest -m rest`. One stage, file or
+`pytest -m sequential` (the flip-flops `uca12t_sdff_1`, `uca12t_edff_1` and their Liberty arcs),
+`pytest -m rest`. One stage, file or
 test runs the same way, e.g. `.venv/bin/python -m pytest -m central tests/test_function.py`.
 
 ## The audit
@@ -78,6 +79,9 @@ Every number of the template lives in that one rule table.
 | `uca12t_buf_2` | buffer, two-finger output; the hybrid adder's input driver | 5 | buf_2 (4) |
 | `uca12t_fa16_1` | 16-transistor hybrid full adder (shared/references/hybrid_fa16_180nm.txt) | 10 | fa_1 (16) |
 | `uca12t_fa_1` | 28-transistor mirror full adder | 16 | fa_1 (16) |
+| `uca12t_sdff_1` | mux-scan D flip-flop (Q = SCD when SCE else D), positive edge | 19 | sdfxtp_1 (21) |
+| `uca12t_edff_1` | enable D flip-flop (Q holds while DE = 0), positive edge | 19 | edfxtp_1 (24) |
+| `uca12t_conb_1` | tie cell, HI = 1 and LO = 0, each through a device | 3 | conb_1 (3) |
 | `uca12t_tap_1`, `uca12t_fill_1` | well tap, filler | 1 | tapvpwrvgnd_1, fill_1 (1) |
 
 At 4.08 um rows the hybrid takes 18.77 um2 against fa_1's 20.02 um2. The adders are placed by hand
@@ -85,6 +89,19 @@ At 4.08 um rows the hybrid takes 18.77 um2 against fa_1's 20.02 um2. The adders 
 li1 and met1, negotiated congestion). Their pins are li1 on a routing track plus the met1 of their
 own net. Each hybrid pin's own via stands on an on-grid access point (a li1 x met1 track crossing), so
 the audit's pin_access check finds one per pin.
+
+The flip-flops are transmission-gate master-slave flops with clocked feedback (34 devices: two clock
+phases from CLK, a select inverter and a mux-inverter, master, slave, an output inverter), drawn by
+`ucellaudit/cells/flop.py` in three diffusion strips of the raised-pfet frame and wired by the same
+router; the mux-scan and the enable flop differ only in the mux's inputs (the enable flop takes its
+own slave node, not its Q pin). Both take 35.66 um2 at 19 sites, more than the kit's sdfxtp_1 (26.28)
+and edfxtp_1 (30.03): `UNMET.md`. The tie cell is a cross-coupled pair, 3 sites (5.63 um2 against
+3.75). Their Liberty (`ucellaudit/liberty/sequential*.py`, `tie.py`) holds the ff group (and the scan
+flop's test_cell with its signal_type pins), CLK->Q tables, setup and hold (rise and fall, 5 x 5 in
+data and clock transition: the clock-to-Q push-out by 10 %, found by search to 0.5 ps),
+min_pulse_width high and low, the capacitance and power of every input, Q's arc power and the
+leakage of every state; its header defines each entry. `ucellaudit liberty-check` simulates every
+entry again with benches of its own (`ucellaudit/signoff/flop_check.py`) at a point off each grid.
 
 ## Layout of the repository
 
