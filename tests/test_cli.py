@@ -83,13 +83,14 @@ def test_audit_writes_junit_and_a_marker_database_klayout_reads(built, tmp_path)
     import klayout.rdb as rdb
 
     from cases import damage_rails
+    from ucellaudit.cells import CELLS
     from ucellaudit.checks import CHECKS
     inputs = damage_rails.rail_notched(built[0], tmp_path, T.RAIL_MET1_WIDTH, "short")
     junit, lyrdb = tmp_path / "audit.xml", tmp_path / "audit.lyrdb"
     code, out, err = run_cli("audit", "--gds", inputs["gds"], "--lef", inputs["lef"], "--junit", junit, "--lyrdb", lyrdb)
     assert (code, err) == (1, "")
     cases = ET.parse(junit).getroot().findall("testcase")
-    assert len(cases) == 6 * len(CHECKS)
+    assert len(cases) == len(CELLS) * len(CHECKS)
     failed = {(c.get("classname"), c.get("name")) for c in cases if c.find("failure") is not None}
     assert failed == {(damage_rails.CELL, "rails")}
     report = rdb.ReportDatabase()

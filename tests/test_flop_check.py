@@ -103,10 +103,14 @@ def test_gate_passes_at_the_tolerance_and_fails_just_past_it(entry):
         assert not within(entry, small, small + sign * floor * 1.01)
 
 
+EVENT_S = flop_check.OPEN_AT_S + flop_check.SETTLED_S + 0.5e-9   # a measured edge, after the bench settled
+T_END_S = EVENT_S + 2e-9
+
+
 def _q(volts, crosses_at, end):
-    """A made-up Q rising from 0 at 1 ns to `end` (fraction of the supply), crossing 50 % at `crosses_at` s."""
-    t = np.linspace(0, 4e-9, 4001)
-    q = np.interp(t, [0, crosses_at - 20e-12, crosses_at + 20e-12, 4e-9],
+    """A made-up Q rising from 0 to `end` (fraction of the supply), crossing 50 % at `crosses_at` s."""
+    t = np.linspace(0, T_END_S, 8001)
+    q = np.interp(t, [0, crosses_at - 20e-12, crosses_at + 20e-12, T_END_S],
                   [0, 0.5 * volts - 0.1, 0.5 * volts + 0.1, end * volts])
     return t, q
 
@@ -114,7 +118,7 @@ def _q(volts, crosses_at, end):
 def test_capture_criterion_at_its_push_out_and_band():
     """Q switching passes by exactly PUSH_OUT x the reference delay and within BAND of its rail,
     and fails just past either; Q that must stay passes inside BAND and fails just outside."""
-    volts, event, reference = 1.8, 2e-9, 200e-12
+    volts, event, reference = 1.8, EVENT_S, 200e-12
     switch = Case((("D", 1),), 0, 1, (("D", 1),))
     limit = event + PUSH_OUT * reference
     for crosses_at, end, passes in ((limit - 1e-13, 1.0, True), (limit + 1e-13, 1.0, False),
@@ -122,9 +126,9 @@ def test_capture_criterion_at_its_push_out_and_band():
                                     (event + reference, 1 - BAND * 1.01, False)):
         assert flop_check.captured(*_q(volts, crosses_at, end), event, volts, switch, reference) == passes
     stay = Case((("D", 0),), 0, 0, None)
-    t = np.linspace(0, 4e-9, 4001)
+    t = np.linspace(0, T_END_S, 8001)
     for peak, passes in ((BAND * 0.99, True), (BAND * 1.01, False)):
-        q = np.interp(t, [0, 2.1e-9, 2.2e-9, 2.3e-9, 4e-9], [0, 0, peak * volts, 0, 0])
+        q = np.interp(t, [0, event + 0.1e-9, event + 0.2e-9, event + 0.3e-9, T_END_S], [0, 0, peak * volts, 0, 0])
         assert flop_check.captured(t, q, event, volts, stay, None) == passes
 
 

@@ -4,7 +4,8 @@ buf_2's A pin (li1 on the track x = 2.07, crossings y = 0.51 .. 2.21) is the pin
 Limits, each at the limit passing and 5 nm past it failing: the template's minimum count (a VPWR
 strap coming down over A leaves exactly that many, or one fewer), m1.2 between a pad and other
 met1 (the same strap), ct.2 between the mcon and the cell's mcons, the mcon inside the li1 pin
-(ct.4) and half m1.2 from the cell's side edge.
+(ct.4), half m1.2 from the cell's side edge, and m1.2 between the met1 lead out of a crossing and
+other met1.
 """
 import dataclasses
 
@@ -141,3 +142,21 @@ def test_kit_library_runs_to_the_end():
     # A2 li1: on the track x = 4.37 only through its 0.17 top bar (y 1.595..1.765), which holds no
     # mcon on a met1 track (1.53, 1.87); at x = 5.29 the bar 5.22..5.39 misses the 0.17 mcon by 15 nm
     assert ("sky130_fd_sc_hd__a21bo_4", "PIN A2 li1 4.025,1.010 .. 5.700,1.765") in {(f.cell, f.where) for f in found}
+
+
+@pytest.mark.parametrize("closer, kept", [(0.0, True), (0.005, False)], ids=["m1_2", "5nm_closer"])
+def test_a_met1_lead_out_of_the_point(built, tmp_path, closer, kept):
+    """Floating met1 walls m1.2 (or 5 nm less) beyond the ends of the leads left, up and down from A's
+    crossing at y = 1.19; the lead right crosses buf_2's right edge.  The pad stays clear of the walls."""
+    x, y = TRACK_X, CROSSINGS_Y[2]
+    reach = T.ACCESS_ESCAPE_WIRES * T.MET1_WIRE + T.MET1_WIRE / 2
+    gap = T.MET1_SPACE - closer
+    walls = [db.DBox(x - reach - gap - T.MET1_WIRE, y - 1.0, x - reach - gap, y + 1.0),
+             db.DBox(x - 0.5, y + reach + gap, x + 0.1, y + reach + gap + T.MET1_WIRE),
+             db.DBox(x - 0.5, y - reach - gap - T.MET1_WIRE, x + 0.1, y - reach - gap)]
+
+    def edit(layout, cell):
+        for wall in walls:
+            layer_shapes(cell, "met1.drawing").insert(wall.to_itype(layout.dbu))
+    damaged = with_lef(edit_gds(built[0], CELL, tmp_path, "walls", edit), tmp_path)
+    assert ((x, y) in points_of(damaged)) == kept

@@ -139,15 +139,15 @@ module uca12t_sdff_1 (CLK, D, SCD, SCE, Q
     always @(notifier) IQ <= 1'bx;
     assign Q = IQ;
     specify
-        (posedge CLK => (Q : next_state)) = (0.32000, 0.35610);
-        $setuphold(posedge CLK, posedge D &&& check_D, 0.15774, -0.09592, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, negedge D &&& check_D, 0.20982, -0.07070, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, posedge SCD &&& check_SCD, 0.15833, -0.09789, notifier, , , CLK_delayed, SCD_delayed);
-        $setuphold(posedge CLK, negedge SCD &&& check_SCD, 0.21213, -0.07025, notifier, , , CLK_delayed, SCD_delayed);
-        $setuphold(posedge CLK, posedge SCE &&& check_SCE, 0.25524, -0.10392, notifier, , , CLK_delayed, SCE_delayed);
-        $setuphold(posedge CLK, negedge SCE &&& check_SCE, 0.21854, -0.08813, notifier, , , CLK_delayed, SCE_delayed);
-        $width(posedge CLK, 0.14372, 0, notifier);
-        $width(negedge CLK, 0.24128, 0, notifier);
+        (posedge CLK => (Q : next_state)) = (0.32000, 0.35700);
+        $setuphold(posedge CLK, posedge D &&& check_D, 0.15885, -0.09730, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, negedge D &&& check_D, 0.21056, -0.06964, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, posedge SCD &&& check_SCD, 0.16047, -0.09811, notifier, , , CLK_delayed, SCD_delayed);
+        $setuphold(posedge CLK, negedge SCD &&& check_SCD, 0.21300, -0.07108, notifier, , , CLK_delayed, SCD_delayed);
+        $setuphold(posedge CLK, posedge SCE &&& check_SCE, 0.25507, -0.10408, notifier, , , CLK_delayed, SCE_delayed);
+        $setuphold(posedge CLK, negedge SCE &&& check_SCE, 0.21759, -0.08831, notifier, , , CLK_delayed, SCE_delayed);
+        $width(posedge CLK, 0.14404, 0, notifier);
+        $width(negedge CLK, 0.24233, 0, notifier);
     endspecify
 endmodule
 
@@ -176,13 +176,13 @@ module uca12t_edff_1 (CLK, D, DE, Q
     always @(notifier) IQ <= 1'bx;
     assign Q = IQ;
     specify
-        (posedge CLK => (Q : next_state)) = (0.38750, 0.38220);
-        $setuphold(posedge CLK, posedge D &&& check_D, 0.16022, -0.09962, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, negedge D &&& check_D, 0.21897, -0.09230, notifier, , , CLK_delayed, D_delayed);
-        $setuphold(posedge CLK, posedge DE &&& check_DE, 0.26403, -0.12309, notifier, , , CLK_delayed, DE_delayed);
-        $setuphold(posedge CLK, negedge DE &&& check_DE, 0.17814, -0.09229, notifier, , , CLK_delayed, DE_delayed);
-        $width(posedge CLK, 0.19603, 0, notifier);
-        $width(negedge CLK, 0.24668, 0, notifier);
+        (posedge CLK => (Q : next_state)) = (0.38620, 0.38300);
+        $setuphold(posedge CLK, posedge D &&& check_D, 0.16149, -0.09859, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, negedge D &&& check_D, 0.22600, -0.09878, notifier, , , CLK_delayed, D_delayed);
+        $setuphold(posedge CLK, posedge DE &&& check_DE, 0.27127, -0.12271, notifier, , , CLK_delayed, DE_delayed);
+        $setuphold(posedge CLK, negedge DE &&& check_DE, 0.17801, -0.09703, notifier, , , CLK_delayed, DE_delayed);
+        $width(posedge CLK, 0.19732, 0, notifier);
+        $width(negedge CLK, 0.24909, 0, notifier);
     endspecify
 endmodule
 

@@ -34,7 +34,8 @@ three SB gates are one poly comb contacted once, so that Q's drain column betwee
 from nfet to pfet: that column, widened onto a track, is the Q pin.  Each input pin is a li1 bar on a
 track beside the net's first gate contact (the nearest whose bar keeps li.3 from other nets), down or up
 to an mcon on the nearest met1 track between the diffusion rows.  The lowest access point of each pin
-holds its own via pad (placement.pin_via), which other nets' met1 keeps clear of; pcells/router.py wires
+holds its own via pad (placement.pin_via), which other nets' met1 keeps clear of (with a met1 way out
+of it for the pins the router joins in li1 only: the cell's LEADS); pcells/router.py wires
 the rest on li1 and met1.
 
 Width: 17 gates, 12 contacted regions, two bare ones and three strip ends make 8.73 um: 19 sites.  All
@@ -188,9 +189,10 @@ def first_contact(strips, placed, net):
     raise ValueError(f"no gate of {net}")
 
 
-def draw_flop(cell, sites, mux: Mux, pins):
+def draw_flop(cell, sites, mux: Mux, pins, leads):
     """The flop of `mux` in `sites` sites, with the signal `pins` (spec.Pin) of its cell: the input pins are
-    gate nets, the output Q."""
+    gate nets, the output Q; `leads` {pin: (dx, dy)}: the pins the router joins in li1 only, whose via
+    keeps a met1 way out that way (placement.pin_via)."""
     inputs = [pin.name for pin in pins if pin.direction == "INPUT"]
     nets = raised_cell(cell, sites * T.SITE_WIDTH)
     strips = (mux_strip(mux), CLOCK, CORE)
@@ -206,4 +208,4 @@ def draw_flop(cell, sites, mux: Mux, pins):
     shapes["Q"] = pin_box(x0, y0, x1, top)
     order = ("CKN", "CKP", mux.select, mux.select_n, *INTERNAL,
              *(net for net in inputs if net not in ("CLK", mux.select)), "CLK", "Q")
-    route_with_pins(cell, nets, order, shapes, {}, dict.fromkeys(shapes, 0))
+    route_with_pins(cell, nets, order, shapes, {}, dict.fromkeys(shapes, 0), leads)

@@ -1,4 +1,6 @@
 """What every cell of the template shares: boundary, rails, wells and implant bands, power pins."""
+import klayout.db as db
+
 from ..pcells.geometry import box, label
 from ..pcells.library import place
 from ..tech import T
@@ -48,6 +50,21 @@ def body_pins(cell):
     label(cell, "nwell.label", "VPB", x, top)
     box(cell, "pwell.pin", x - PIN_HALF, -PIN_HALF, x + PIN_HALF, PIN_HALF)
     label(cell, "pwell.label", "VNB", x, 0)
+
+
+def pins_cover_their_li1(cell):
+    """Each li1 pin shape grows to the whole li1 polygon it lies on (a flat cell): the LEF writes the
+    rest of li1 as obstruction, and an obstruction touching its own pin leaves the router no room for a
+    via on that pin (OpenROAD found no access point on the flops' CLK).  The growth is added as
+    rectangles beside the labelled pin rectangle: Magic makes a port only of a pin rectangle under a
+    label, not of a polygon."""
+    layout = cell.layout()
+    pins = cell.shapes(layout.layer(*T.LAYERS["li1.pin"]))
+    drawn = db.Region(cell.shapes(layout.layer(*T.LAYERS["li1.drawing"]))).merged()
+    labelled = db.Region(pins)
+    growth = drawn.interacting(labelled) - labelled
+    for part in growth.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        pins.insert(part.bbox())
 
 
 def logic_frame(cell, width, implants=logic_implants):

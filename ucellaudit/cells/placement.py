@@ -134,17 +134,26 @@ def reserve_access(nets: CellNets, net, points):
         nets.add(f"{net}:access", "met1", dbox(x - pad, y - pad, x + pad, y + pad))
 
 
-def pin_via(nets: CellNets, net, point):
+def pin_via(nets: CellNets, net, point, lead=None):
     """The pin's own via on one of its access points (x, y): an mcon centred on the crossing under a met1
     pad of m1.5 across the track and m1.4 along it, lengthened towards the row's middle to the router's
     via pad (its area, m1.6), so that it keeps m1.2 from a rail where a square pad would not.  The router
-    joins the pin through it and keeps other nets' met1 m1.2 from the pad: the point stays open."""
+    joins the pin through it and keeps other nets' met1 m1.2 from the pad: the point stays open.  With a
+    `lead` (dx, dy), a unit step, also from a wire leading out of it that way (pin_access:
+    ACCESS_ESCAPE_WIRES), for a pin whose net the router may join in li1 only, leaving the pad no met1
+    way out."""
     x, y = point
     half, across, along = T.MCON / 2, T.MCON / 2 + T.MET1_MCON_ENC_END, T.MCON / 2 + T.MET1_MCON_ENC
     height = VIA_PAD - 2 * along
     low, high = (y - along, y + along + height) if y < T.ROW_HEIGHT / 2 else (y - along - height, y + along)
     nets.add(net, "mcon", dbox(x - half, y - half, x + half, y + half))
     nets.add(net, "met1", dbox(x - across, low, x + across, high))
+    if lead:
+        wire, reach = T.MET1_WIRE / 2, T.ACCESS_ESCAPE_WIRES * T.MET1_WIRE + T.MET1_WIRE / 2
+        dx, dy = lead
+        xs = sorted((x, x + dx * reach)) if dx else (x - wire, x + wire)
+        ys = sorted((y, y + dy * reach)) if dy else (y - wire, y + wire)
+        nets.add(f"{net}:access", "met1", dbox(xs[0], ys[0], xs[1], ys[1]))
 
 
 def draw_routes(cell, wires):
@@ -156,10 +165,11 @@ def draw_routes(cell, wires):
             cell.shapes(layout.layer(*T.LAYERS[name])).insert(region)
 
 
-def route_with_pins(cell, nets: CellNets, order, pins, kept_access, vias=None):
+def route_with_pins(cell, nets: CellNets, order, pins, kept_access, vias=None, leads=None):
     """Draw the li1 pins {net: (x0, y0, x1, y1)}, keep their access points {net: [point index]} free of
-    other nets' met1 (all of a pin not listed), or put a pin's own via on one of them {net: point index},
-    route `order` and draw the result.
+    other nets' met1 (all of a pin not listed), or put a pin's own via on one of them {net: point index}
+    (and for a net of `leads` {net: (dx, dy)}, a met1 way out of it: pin_via), route `order` and draw
+    the result.
 
     The met1 wiring of each pin's net becomes part of that pin (met1.pin, labelled on every piece):
     a block router reaches the pin there, where otherwise the cell's own met1 would be an obstruction
@@ -169,7 +179,7 @@ def route_with_pins(cell, nets: CellNets, order, pins, kept_access, vias=None):
         nets.add(net, "li1", dbox(*corners))
         points = access_points(*corners)
         if net in vias:
-            pin_via(nets, net, points[vias[net]])
+            pin_via(nets, net, points[vias[net]], (leads or {}).get(net))
         else:
             reserve_access(nets, net, [points[k] for k in kept_access.get(net, range(len(points)))])
     wires = route(nets, order, DBU)

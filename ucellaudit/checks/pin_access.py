@@ -8,12 +8,17 @@ cell coordinates) where the router can drop an mcon and land met1 on it, as the 
 - its met1 pad, the mcon grown by m1.4 on one pair of opposite sides and m1.5 on the other (either
   orientation, the tech LEF's L1M1 vias), keeps m1.2 (Euclidean, as the kit's deck measures) from
   every met1 shape of the cell but those of the pin's own net, which it may touch, and half m1.2 from
-  the cell's left and right edges, where a neighbour's met1 may stand at the other half.
+  the cell's left and right edges, where a neighbour's met1 may stand at the other half;
+- a met1 wire leads out of it: m1.1 wide, from the crossing along or across its track for
+  ACCESS_ESCAPE_WIRES widths plus half a width, it keeps the pad's m1.2 and edge distances in one of
+  the four directions (OpenROAD's pin access judges a via by the same wire: DRT-0073 without one).
 Fewer than template.min_access_points is a finding: a router with one point left has no choice when
 a neighbour's via takes it.  The pad's area (below m1.6) is left out: the router's wire extends it.
 Pins without an li1 shape (met1 pins, reached by a via from met2) are outside this rule, and so are
 pins the grid check finds on no track: that is the grid check's finding.
 """
+import itertools
+
 import klayout.db as db
 
 from ..tech import T
@@ -28,7 +33,8 @@ def rule(view):
             f"crossings where a {T.MCON:.2f} mcon fits in the li1 pin (ct.4 {T.LI1_MCON_ENC:.2f}), keeps ct.2 "
             f"{T.MCON_SPACE:.2f} from other mcons, and its met1 pad ({T.MET1_MCON_ENC:.2f} / "
             f"{T.MET1_MCON_ENC_END:.2f}, m1.4 / m1.5, either way) keeps m1.2 {T.MET1_SPACE:.2f} from other nets' met1 and half of it from "
-            f"the side edges")
+            f"the side edges, and so does a {T.MET1_WIRE:.2f} met1 wire from it, {T.ACCESS_ESCAPE_WIRES} widths "
+            f"long in one of four directions")
 
 
 def check_cell(view, name):
@@ -96,9 +102,41 @@ def access_points(view, name):
             if not own.is_empty():      # met1 of the pin's own net may be touched: try again without it
                 mine = grid.drawn([pad for pad in blocked if owner[centre(pad)] == pin_name])
                 landed |= {centre(pad) for pad in clear_of(mine, met1 - own, space).each()}
-    for x, y in sorted(landed):
+    for x, y in sorted(led_out(view, name, landed, owner, between_edges)):
         points[owner[x, y]].append((round(x * d, 4), round(y * d, 4)))
     return points
+
+
+def led_out(view, name, crossings, owner, between_edges):
+    """The crossings from which a met1 wire leads out in one of four directions: m1.1 wide,
+    ACCESS_ESCAPE_WIRES widths long from the crossing plus half a width, inside `between_edges` and
+    m1.2 from other nets' met1 (the pin's own met1 may be touched).  One direction and every other
+    track at a time, so that no two wires judged together overlap (see clear_of)."""
+    half = view.dbu(T.MET1_WIRE / 2)
+    reach = view.dbu(T.ACCESS_ESCAPE_WIRES * T.MET1_WIRE) + half
+    pitch = {False: view.dbu(view.template.tracks["li1"].x_pitch), True: view.dbu(view.template.tracks["met1"].y_pitch)}
+    met1 = view.region(name, "met1.drawing")
+    others = {pin: met1 - view.nets(name).get(pin, {}).get("met1.drawing", db.Region())
+              for pin in set(owner[c] for c in crossings)}
+    space = view.dbu(T.MET1_SPACE)
+    out = set()
+    for vertical, sign, parity in itertools.product((False, True), (1, -1), (0, 1)):
+        wires = {}                      # crossing -> its wire this way
+        for x, y in crossings:
+            if ((y if vertical else x) // pitch[vertical]) % 2 == parity and (x, y) not in out:
+                ends = sorted((0, sign * reach))
+                wires[x, y] = (db.Box(x - half, y + ends[0], x + half, y + ends[1]) if vertical
+                               else db.Box(x + ends[0], y - half, x + ends[1], y + half))
+        for pin in sorted(set(owner[c] for c in wires)):
+            mine = {c: w for c, w in wires.items() if owner[c] == pin}
+            clear = clear_of(grid.drawn(list(mine.values())).inside(between_edges), others[pin], space)
+            open_wires = {box_key(p.bbox()) for p in clear.each()}
+            out |= {c for c, wire in mine.items() if box_key(wire) in open_wires}
+    return out
+
+
+def box_key(box):
+    return box.left, box.bottom, box.right, box.top
 
 
 def centre(polygon):

@@ -122,6 +122,9 @@ LATCHUP_REACH = 15.0           # LU.2 / LU.3: every diffusion within 15 um of a 
 WIDEST_CELL_SITES = 24         # the widest cell the library will hold (room for the full adder)
 TAP_SITES = 1
 MIN_ACCESS_POINTS = 1          # on-grid access points per signal pin: the one the detailed router needs (DRT-0073 without)
+ACCESS_ESCAPE_WIRES = 3        # an access point's met1 leads out: a wire this many m1.1 widths long (plus half
+                               # a width at its end) from the crossing, along or across the track, keeps m1.2
+                               # from other nets (OpenROAD FlexPA: the planar step it judges a via's top by)
 
 
 def tap_pitch_max():

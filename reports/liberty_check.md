@@ -7,23 +7,23 @@ characterizer.
 One point off the table grid per cell (a driven cell's pins: its driver alone, and with
 10 fF more on the pin net); timing and power at every sensitizing state, the
 largest over the states.  Tolerance, whichever is larger:
-delay 5 % or 0.002, transition 5 % or 0.002, capacitance 5 %, energy 10 % or 0.0002, leakage 10 % (ns, pF, pJ, nW).
+delay 5 % or 0.002, transition 5 % or 0.002, capacitance 5 %, energy 10 % or 0.0002, leakage 10 % or 1e-06 (ns, pF, pJ, nW).
 Columns: the largest (Liberty - simulated) / simulated of each entry type; ngspice s: wall
 time of the cell's two runs.
 
 | cell | corner | figures | failed | delay | transition | capacitance | energy | leakage | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|
-| uca12t_inv_1 | tt_025C_1v80 | 12 | 0 | -3.5 % | -2.4 % | -0.0 % | -2.2 % | -0.1 % | 13.1 |
-| uca12t_inv_1 | ss_100C_1v60 | 12 | 0 | -2.9 % | +2.5 % | +0.0 % | -1.1 % | -0.0 % | 14.3 |
-| uca12t_buf_2 | tt_025C_1v80 | 12 | 0 | -1.5 % | +1.0 % | -0.0 % | +0.4 % | -0.0 % | 14.0 |
-| uca12t_buf_2 | ss_100C_1v60 | 12 | 0 | -1.3 % | +0.9 % | -0.0 % | +0.3 % | -0.0 % | 16.1 |
-| uca12t_fa16_1 | tt_025C_1v80 | 66 | 0 | +2.6 % | +1.4 % | -1.1 % | +0.6 % | -0.0 % | 161.1 |
-| uca12t_fa16_1 | ss_100C_1v60 | 66 | 0 | +1.3 % | +1.2 % | -1.1 % | +1.4 % | -0.0 % | 160.5 |
-| uca12t_fa_1 | tt_025C_1v80 | 66 | 0 | -2.2 % | +0.6 % | -2.6 % | +5.9 % | -0.0 % | 42.7 |
-| uca12t_fa_1 | ss_100C_1v60 | 66 | 0 | -2.5 % | -0.7 % | -2.2 % | +5.8 % | -0.0 % | 45.4 |
+| uca12t_inv_1 | tt_025C_1v80 | 12 | 0 | -3.5 % | -2.4 % | -0.0 % | -2.2 % | -0.1 % | 9.7 |
+| uca12t_inv_1 | ss_100C_1v60 | 12 | 0 | -2.9 % | +2.5 % | +0.0 % | -1.1 % | -0.0 % | 8.6 |
+| uca12t_buf_2 | tt_025C_1v80 | 12 | 0 | -1.5 % | +1.0 % | -0.0 % | +0.4 % | -0.0 % | 11.9 |
+| uca12t_buf_2 | ss_100C_1v60 | 12 | 0 | -1.3 % | +0.9 % | -0.0 % | +0.3 % | -0.0 % | 9.3 |
+| uca12t_fa16_1 | tt_025C_1v80 | 66 | 0 | +2.6 % | +1.4 % | -1.1 % | +0.6 % | -0.0 % | 154.6 |
+| uca12t_fa16_1 | ss_100C_1v60 | 66 | 0 | +1.3 % | +1.2 % | -1.1 % | +1.4 % | -0.0 % | 150.6 |
+| uca12t_fa_1 | tt_025C_1v80 | 66 | 0 | -2.2 % | +0.6 % | -2.6 % | +5.9 % | -0.0 % | 40.8 |
+| uca12t_fa_1 | ss_100C_1v60 | 66 | 0 | -2.5 % | -0.7 % | -2.2 % | +5.8 % | -0.0 % | 45.5 |
 
-tt_025C_1v80: 231 s of ngspice in all.
-ss_100C_1v60: 236 s of ngspice in all.
+tt_025C_1v80: 217 s of ngspice in all.
+ss_100C_1v60: 214 s of ngspice in all.
 
 ## Input driver claim: uca12t_fa16_1, tt_025C_1v80
 
@@ -82,6 +82,78 @@ beyond (as OpenSTA does).
 | SUM from CIN positive_unate cell_fall | 0.0423 | +3.6 % | 0.0864 | +7.3 % |
 | SUM from CIN negative_unate cell_rise | 0.0442 | +0.8 % | 0.0900 | +0.8 % |
 | SUM from CIN negative_unate cell_fall | 0.0535 | +1.4 % | 0.1234 | +7.3 % |
+
+## Flip-flops and the tie cell
+
+Decks from ucellaudit/signoff/benches/flop_check_*.sp (`ucellaudit.signoff.flop_check`); each
+table at one point off its grid (the centre of the grid interval n // 2 .. n // 2 + 1 of each
+index; clock-to-Q and Q's power at the logic cells' point).  Clock-to-Q and its transition: the
+largest over the capture states; setup and hold: the smallest passing offset of the data pin's
+50 % from CLK's (Q by 1.1 x the reference delay, within 10 % of its rail), the
+largest over the side states, searched from the Liberty's value to a quarter of the gate's
+tolerance; min_pulse_width: the same criterion per capture state, the largest; energies: CLK
+edges that leave Q, data pin edges with CLK low, and a clock edge that switches Q (less C Vdd^2
+when Q rises) against the CLK pin's rise_power plus Q's arc power; leakage: the supply current
+per state of every input and Q, reached by clocking, after 100 us (Gear).
+Tolerances as above; setup, hold and min pulse width as delays.
+
+| cell | corner | figures | failed | clock-to-Q | transition | setup | hold | min pulse width | capacitance | energy | leakage | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| uca12t_sdff_1 | tt_025C_1v80 | 73 | 0 | -0.7 % | +0.8 % | +1.9 % | +3.2 % | -1.8 % | +3.0 % | -3.0 % | +7.7 % | 272.4 |
+| uca12t_sdff_1 | ss_100C_1v60 | 73 | 0 | -0.4 % | +0.7 % | +1.9 % | -4.2 % | -1.8 % | +2.9 % | -2.9 % | +0.6 % | 291.1 |
+| uca12t_edff_1 | tt_025C_1v80 | 48 | 0 | -0.7 % | +0.8 % | +3.2 % | -3.0 % | -1.8 % | +4.3 % | -3.2 % | +8.6 % | 103.7 |
+| uca12t_edff_1 | ss_100C_1v60 | 48 | 0 | -0.4 % | +0.8 % | +4.6 % | -3.0 % | -1.8 % | +4.0 % | -3.0 % | +0.4 % | 100.6 |
+| uca12t_conb_1 | tt_025C_1v80 | 1 | 0 | - | - | - | - | - | - | - | -1.6e-09 nW (Liberty 0.0e+00) | 4.8 |
+| uca12t_conb_1 | ss_100C_1v60 | 1 | 0 | - | - | - | - | - | - | - | 2.1e-09 nW (Liberty 0.0e+00) | 5.0 |
+
+### Setup and hold margin tests
+
+The data pin's edge a margin m (the gate's tolerance) on the passing side of the Liberty's
+limit L must capture in every side state, and m on the failing side must not in one at least
+(setup: L + m before CLK passes, L - m fails; hold: L + m after CLK passes, L - m fails).
+
+| cell | corner | figure | Liberty ns | m ns | simulated ns | L + m passes | L - m fails |
+|---|---|---|---|---|---|---|---|
+| uca12t_sdff_1 | tt_025C_1v80 | D setup_rising rise_constraint | 0.24252 | 0.01213 | 0.24404 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D setup_rising fall_constraint | 0.27708 | 0.01385 | 0.27881 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D hold_rising rise_constraint | -0.20117 | 0.01006 | -0.20243 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D hold_rising fall_constraint | -0.15881 | 0.00794 | -0.15781 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD setup_rising rise_constraint | 0.24394 | 0.01220 | 0.24547 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD setup_rising fall_constraint | 0.27929 | 0.01396 | 0.28104 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD hold_rising rise_constraint | -0.20283 | 0.01014 | -0.20410 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD hold_rising fall_constraint | -0.15790 | 0.00789 | -0.15888 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE setup_rising rise_constraint | 0.22328 | 0.01116 | 0.21909 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE setup_rising fall_constraint | 0.28873 | 0.01444 | 0.28692 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE hold_rising rise_constraint | -0.10021 | 0.00501 | -0.09708 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE hold_rising fall_constraint | -0.14181 | 0.00709 | -0.14269 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D setup_rising rise_constraint | 0.37143 | 0.01857 | 0.37375 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D setup_rising fall_constraint | 0.29017 | 0.01451 | 0.28835 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D hold_rising rise_constraint | -0.29133 | 0.01457 | -0.29315 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D hold_rising fall_constraint | -0.09282 | 0.00464 | -0.09572 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD setup_rising rise_constraint | 0.37313 | 0.01866 | 0.37547 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD setup_rising fall_constraint | 0.29206 | 0.01460 | 0.29389 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD hold_rising rise_constraint | -0.29273 | 0.01464 | -0.29456 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD hold_rising fall_constraint | -0.09248 | 0.00462 | -0.09653 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE setup_rising rise_constraint | 0.35503 | 0.01775 | 0.34837 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE setup_rising fall_constraint | 0.38605 | 0.01930 | 0.38846 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE hold_rising rise_constraint | -0.15263 | 0.00763 | -0.15168 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE hold_rising fall_constraint | -0.08273 | 0.00414 | -0.08428 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D setup_rising rise_constraint | 0.24648 | 0.01232 | 0.24802 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D setup_rising fall_constraint | 0.28992 | 0.01450 | 0.29173 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D hold_rising rise_constraint | -0.20812 | 0.01041 | -0.20943 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D hold_rising fall_constraint | -0.17813 | 0.00891 | -0.17925 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE setup_rising rise_constraint | 0.22830 | 0.01142 | 0.22117 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE setup_rising fall_constraint | 0.26783 | 0.01339 | 0.26616 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE hold_rising rise_constraint | -0.18742 | 0.00937 | -0.19327 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE hold_rising fall_constraint | -0.15071 | 0.00754 | -0.14977 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D setup_rising rise_constraint | 0.37843 | 0.01892 | 0.38079 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D setup_rising fall_constraint | 0.30664 | 0.01533 | 0.30472 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D hold_rising rise_constraint | -0.29770 | 0.01488 | -0.29956 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D hold_rising fall_constraint | -0.11909 | 0.00595 | -0.12132 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE setup_rising rise_constraint | 0.36321 | 0.01816 | 0.34732 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE setup_rising fall_constraint | 0.33976 | 0.01699 | 0.34188 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE hold_rising rise_constraint | -0.29936 | 0.01497 | -0.30871 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE hold_rising fall_constraint | -0.09106 | 0.00455 | -0.09277 | yes | yes |
 
 ## Failed figures
 
