@@ -92,7 +92,7 @@ MACRO uca12t_conb_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.310 1.500 0.775 1.670 ;
+        RECT 0.435 1.500 0.775 1.670 ;
         RECT 0.605 1.670 0.775 2.620 ;
     END
   END HI
@@ -102,7 +102,7 @@ MACRO uca12t_conb_1
     PORT
       LAYER li1 ;
         RECT 0.605 0.395 0.775 0.960 ;
-        RECT 0.605 0.960 1.070 1.130 ;
+        RECT 0.605 0.960 0.945 1.130 ;
     END
   END LO
   PIN VGND
@@ -143,6 +143,8 @@ MACRO uca12t_conb_1
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
         RECT 0.175 0.085 0.345 0.725 ;
+        RECT 0.945 0.960 1.070 1.130 ;
+        RECT 0.310 1.500 0.435 1.670 ;
         RECT 1.035 1.950 1.205 3.995 ;
         RECT 0.000 3.995 1.380 4.165 ;
   END
@@ -178,23 +180,11 @@ MACRO uca12t_edff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.740 0.960 1.070 1.130 ;
-        RECT 0.755 1.130 0.925 1.435 ;
-        RECT 0.755 1.435 0.915 1.500 ;
-        RECT 0.915 1.435 1.085 1.815 ;
-        RECT 0.390 1.445 0.755 1.500 ;
+        RECT 0.755 1.275 0.925 1.445 ;
+        RECT 0.925 1.435 0.945 1.500 ;
+        RECT 0.390 1.445 0.925 1.500 ;
         RECT 0.310 1.500 0.915 1.670 ;
-        RECT 1.085 1.675 1.385 1.815 ;
-        RECT 0.915 1.815 1.405 1.845 ;
-        RECT 1.405 1.835 1.425 2.285 ;
-        RECT 1.215 1.845 1.405 1.985 ;
-        RECT 1.235 1.985 1.405 2.005 ;
-        RECT 1.255 2.005 1.405 2.285 ;
-        RECT 1.425 2.115 1.875 2.285 ;
-        RECT 1.875 2.115 2.045 2.555 ;
-        RECT 1.875 2.555 2.205 2.725 ;
-        RECT 2.205 2.720 2.350 2.890 ;
-        RECT 2.020 2.725 2.205 2.890 ;
+        RECT 0.915 1.500 0.945 1.840 ;
       LAYER met1 ;
         RECT 0.545 1.415 0.835 1.705 ;
     END
@@ -284,6 +274,7 @@ MACRO uca12t_edff_1
         RECT 7.875 0.895 8.090 1.065 ;
         RECT 8.090 0.895 8.265 1.130 ;
         RECT 3.655 0.915 3.965 0.985 ;
+        RECT 0.740 0.960 1.070 1.130 ;
         RECT 1.255 0.960 2.020 1.065 ;
         RECT 2.020 0.960 2.350 1.130 ;
         RECT 4.290 0.960 4.465 1.165 ;
@@ -303,6 +294,7 @@ MACRO uca12t_edff_1
         RECT 5.245 1.075 5.265 2.545 ;
         RECT 3.795 1.085 3.965 1.265 ;
         RECT 3.965 1.095 4.025 1.265 ;
+        RECT 0.755 1.130 0.925 1.275 ;
         RECT 5.435 1.130 5.760 1.185 ;
         RECT 6.375 1.130 6.545 1.325 ;
         RECT 5.590 1.185 5.760 2.720 ;
@@ -318,6 +310,7 @@ MACRO uca12t_edff_1
         RECT 3.855 1.420 4.740 1.505 ;
         RECT 4.740 1.420 4.910 1.750 ;
         RECT 5.265 1.420 5.390 2.315 ;
+        RECT 0.945 1.435 1.085 1.840 ;
         RECT 1.600 1.500 1.930 1.670 ;
         RECT 3.340 1.500 3.670 1.670 ;
         RECT 5.935 1.500 6.270 1.535 ;
@@ -333,12 +326,19 @@ MACRO uca12t_edff_1
         RECT 2.495 1.655 2.665 2.125 ;
         RECT 1.755 1.670 1.930 1.825 ;
         RECT 3.415 1.670 3.585 2.245 ;
+        RECT 1.085 1.675 1.385 1.815 ;
         RECT 6.275 1.675 6.465 1.835 ;
+        RECT 1.085 1.815 1.405 1.835 ;
+        RECT 1.085 1.835 1.425 1.845 ;
         RECT 6.275 1.835 6.625 1.845 ;
+        RECT 0.915 1.840 1.085 1.845 ;
+        RECT 1.215 1.845 1.425 1.985 ;
         RECT 6.295 1.845 6.625 2.005 ;
         RECT 5.935 1.875 6.105 2.185 ;
         RECT 4.675 1.935 4.845 2.100 ;
         RECT 3.585 1.955 4.005 2.125 ;
+        RECT 1.235 1.985 1.425 2.005 ;
+        RECT 1.255 2.005 1.425 2.285 ;
         RECT 6.455 2.005 6.625 2.720 ;
         RECT 0.875 2.015 0.925 2.505 ;
         RECT 0.925 2.015 1.045 2.180 ;
@@ -347,6 +347,7 @@ MACRO uca12t_edff_1
         RECT 4.255 2.075 4.445 2.095 ;
         RECT 4.255 2.095 4.465 2.245 ;
         RECT 4.675 2.100 4.910 2.285 ;
+        RECT 1.425 2.115 2.045 2.285 ;
         RECT 0.740 2.180 0.875 2.505 ;
         RECT 0.925 2.180 1.070 2.350 ;
         RECT 6.125 2.180 6.270 2.350 ;
@@ -354,15 +355,19 @@ MACRO uca12t_edff_1
         RECT 2.835 2.245 3.005 3.115 ;
         RECT 4.275 2.245 4.465 2.265 ;
         RECT 4.295 2.265 4.465 2.720 ;
+        RECT 1.875 2.285 2.045 2.555 ;
         RECT 4.740 2.285 4.910 2.430 ;
         RECT 5.265 2.315 5.400 2.375 ;
         RECT 0.255 2.335 0.740 2.505 ;
         RECT 5.265 2.375 5.405 2.545 ;
         RECT 0.255 2.505 0.425 3.115 ;
+        RECT 1.875 2.555 2.205 2.725 ;
+        RECT 2.205 2.720 2.350 2.890 ;
         RECT 4.290 2.720 4.465 2.945 ;
         RECT 4.465 2.720 4.620 2.890 ;
         RECT 5.510 2.720 5.840 2.775 ;
         RECT 6.370 2.720 6.700 2.890 ;
+        RECT 2.020 2.725 2.205 2.890 ;
         RECT 3.675 2.775 3.805 3.115 ;
         RECT 3.805 2.775 3.845 3.285 ;
         RECT 3.845 2.775 4.290 2.945 ;
@@ -549,22 +554,10 @@ MACRO uca12t_fa16_1
     PORT
       LAYER li1 ;
         RECT 2.815 0.395 3.075 0.795 ;
-        RECT 2.815 0.795 3.145 0.930 ;
-        RECT 3.145 0.915 3.265 0.955 ;
-        RECT 2.760 0.930 3.145 0.955 ;
-        RECT 3.265 0.935 3.470 1.105 ;
-        RECT 3.470 0.935 3.645 1.130 ;
-        RECT 2.715 0.955 3.265 0.995 ;
-        RECT 3.645 0.960 3.800 1.130 ;
-        RECT 2.695 0.995 3.265 1.105 ;
-        RECT 2.695 1.105 3.095 1.110 ;
-        RECT 2.695 1.110 2.885 1.165 ;
-        RECT 2.635 1.115 2.695 1.165 ;
-        RECT 2.635 1.165 2.865 1.285 ;
-        RECT 2.155 1.255 2.360 1.500 ;
-        RECT 2.360 1.255 2.635 1.425 ;
-        RECT 2.635 1.285 2.805 1.425 ;
-        RECT 2.030 1.500 2.360 1.670 ;
+        RECT 2.815 0.795 3.145 0.915 ;
+        RECT 2.815 0.915 3.245 0.930 ;
+        RECT 2.760 0.930 3.245 0.955 ;
+        RECT 2.715 0.955 3.245 0.960 ;
       LAYER met1 ;
         RECT 2.845 0.395 3.135 0.685 ;
     END
@@ -688,13 +681,26 @@ MACRO uca12t_fa16_1
         RECT 4.175 0.555 4.425 0.725 ;
         RECT 0.345 0.875 0.425 1.085 ;
         RECT 0.425 0.915 2.445 1.085 ;
+        RECT 3.245 0.915 3.265 0.960 ;
+        RECT 3.265 0.935 3.645 0.960 ;
+        RECT 2.715 0.960 3.800 0.995 ;
+        RECT 2.695 0.995 3.470 1.105 ;
+        RECT 3.470 0.995 3.800 1.130 ;
         RECT 0.740 1.085 1.070 1.130 ;
         RECT 1.255 1.085 1.425 1.245 ;
         RECT 1.600 1.085 1.930 1.130 ;
+        RECT 2.695 1.105 3.095 1.110 ;
+        RECT 2.695 1.110 2.885 1.165 ;
+        RECT 2.635 1.115 2.695 1.165 ;
+        RECT 2.635 1.165 2.865 1.285 ;
+        RECT 2.155 1.255 2.360 1.500 ;
+        RECT 2.360 1.255 2.635 1.425 ;
+        RECT 2.635 1.285 2.805 1.425 ;
         RECT 0.455 1.315 0.625 1.500 ;
         RECT 2.975 1.455 4.145 1.500 ;
         RECT 0.310 1.500 0.640 1.670 ;
         RECT 1.170 1.500 1.500 1.655 ;
+        RECT 2.030 1.500 2.360 1.670 ;
         RECT 2.975 1.500 3.960 1.625 ;
         RECT 3.960 1.500 4.290 1.670 ;
         RECT 0.815 1.655 1.505 1.825 ;
@@ -795,18 +801,15 @@ MACRO uca12t_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.915 1.335 5.205 1.500 ;
-        RECT 5.205 1.340 5.270 2.045 ;
+        RECT 5.035 1.335 5.205 1.505 ;
+        RECT 5.205 1.340 5.270 1.505 ;
         RECT 5.270 1.385 5.315 2.045 ;
         RECT 5.315 1.445 5.375 2.045 ;
-        RECT 0.765 1.500 5.045 1.505 ;
-        RECT 5.045 1.500 5.090 1.565 ;
-        RECT 5.090 1.500 5.155 1.610 ;
-        RECT 5.155 1.500 5.205 1.670 ;
         RECT 5.375 1.500 5.485 1.670 ;
-        RECT 0.765 1.505 1.095 1.670 ;
-        RECT 2.055 1.505 2.385 1.670 ;
-        RECT 3.435 1.505 3.765 1.670 ;
+        RECT 5.045 1.505 5.270 1.565 ;
+        RECT 5.090 1.565 5.270 1.610 ;
+        RECT 5.155 1.610 5.270 1.670 ;
+        RECT 5.205 1.670 5.270 2.045 ;
     END
   END A
   PIN B
@@ -814,12 +817,9 @@ MACRO uca12t_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.355 0.895 5.765 0.960 ;
-        RECT 1.195 0.960 5.585 1.065 ;
-        RECT 5.585 0.960 5.915 1.130 ;
-        RECT 1.195 1.065 1.525 1.130 ;
-        RECT 2.485 1.065 2.815 1.130 ;
-        RECT 3.865 1.065 4.195 1.130 ;
+        RECT 5.495 0.895 5.585 1.065 ;
+        RECT 5.585 0.895 5.765 1.130 ;
+        RECT 5.765 0.960 5.915 1.130 ;
         RECT 5.665 1.130 5.835 1.335 ;
     END
   END B
@@ -828,17 +828,10 @@ MACRO uca12t_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.775 2.015 4.465 2.175 ;
-        RECT 6.125 2.125 6.185 2.385 ;
-        RECT 6.185 2.125 6.295 2.350 ;
-        RECT 1.775 2.175 4.295 2.180 ;
-        RECT 4.295 2.175 4.785 2.215 ;
-        RECT 1.625 2.180 4.295 2.185 ;
-        RECT 6.015 2.180 6.125 2.385 ;
-        RECT 6.295 2.180 6.345 2.350 ;
-        RECT 1.625 2.185 1.955 2.350 ;
-        RECT 4.295 2.215 6.015 2.350 ;
-        RECT 4.615 2.350 6.015 2.385 ;
+        RECT 6.125 2.125 6.295 2.180 ;
+        RECT 6.015 2.180 6.185 2.385 ;
+        RECT 6.185 2.180 6.345 2.350 ;
+        RECT 5.955 2.215 6.015 2.385 ;
     END
   END CIN
   PIN COUT
@@ -846,7 +839,7 @@ MACRO uca12t_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.335 0.325 3.115 ;
+        RECT 0.155 2.945 0.325 3.115 ;
         RECT 0.145 3.115 0.370 3.825 ;
       LAYER met1 ;
         RECT 0.075 0.515 0.365 0.805 ;
@@ -859,11 +852,7 @@ MACRO uca12t_fa_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.740 0.395 6.910 0.555 ;
-        RECT 6.740 0.555 6.895 0.725 ;
-        RECT 6.895 0.555 7.065 0.615 ;
-        RECT 6.895 0.615 7.125 0.785 ;
-        RECT 6.955 0.785 7.125 3.115 ;
+        RECT 6.955 2.945 7.125 3.115 ;
         RECT 6.740 3.115 7.215 3.825 ;
     END
   END SUM
@@ -919,6 +908,7 @@ MACRO uca12t_fa_1
         RECT 4.590 0.395 4.760 0.555 ;
         RECT 5.020 0.395 5.190 0.725 ;
         RECT 5.880 0.395 6.050 0.725 ;
+        RECT 6.740 0.395 6.910 0.555 ;
         RECT 2.090 0.455 2.165 0.625 ;
         RECT 2.695 0.455 2.780 0.625 ;
         RECT 5.190 0.475 5.265 0.645 ;
@@ -927,12 +917,34 @@ MACRO uca12t_fa_1
         RECT 0.305 0.555 0.370 0.725 ;
         RECT 1.415 0.555 1.660 0.725 ;
         RECT 4.590 0.555 4.825 0.725 ;
+        RECT 6.740 0.555 6.895 0.725 ;
+        RECT 6.895 0.555 7.065 0.615 ;
+        RECT 6.895 0.615 7.125 0.785 ;
+        RECT 6.955 0.785 7.125 2.945 ;
         RECT 0.495 0.895 0.665 1.130 ;
         RECT 0.665 0.895 0.745 1.065 ;
+        RECT 1.355 0.895 5.495 0.960 ;
         RECT 0.335 0.960 0.495 1.130 ;
+        RECT 1.195 0.960 5.495 1.065 ;
         RECT 6.445 0.960 6.775 1.130 ;
+        RECT 1.195 1.065 1.525 1.130 ;
+        RECT 2.485 1.065 2.815 1.130 ;
+        RECT 3.865 1.065 4.195 1.130 ;
         RECT 6.095 1.115 6.445 1.285 ;
         RECT 6.445 1.130 6.625 1.285 ;
+        RECT 0.155 1.335 0.325 2.945 ;
+        RECT 0.915 1.335 5.035 1.500 ;
+        RECT 0.765 1.500 5.035 1.505 ;
+        RECT 0.765 1.505 1.095 1.670 ;
+        RECT 2.055 1.505 2.385 1.670 ;
+        RECT 3.435 1.505 3.765 1.670 ;
+        RECT 1.775 2.015 4.295 2.180 ;
+        RECT 4.295 2.015 4.465 2.350 ;
+        RECT 4.465 2.175 4.615 2.350 ;
+        RECT 4.615 2.175 4.785 2.385 ;
+        RECT 1.625 2.180 4.295 2.185 ;
+        RECT 1.625 2.185 1.955 2.350 ;
+        RECT 4.785 2.215 5.955 2.385 ;
         RECT 1.615 2.535 1.785 2.555 ;
         RECT 1.455 2.555 4.725 2.725 ;
         RECT 4.725 2.555 4.905 2.890 ;
@@ -1159,11 +1171,9 @@ MACRO uca12t_sdff_1
     PORT
       LAYER li1 ;
         RECT 0.390 1.445 0.595 1.670 ;
-        RECT 0.595 1.445 0.755 1.845 ;
-        RECT 0.755 1.445 0.775 2.180 ;
+        RECT 0.595 1.445 0.775 1.675 ;
         RECT 0.310 1.500 0.390 1.670 ;
-        RECT 0.775 1.675 0.925 2.180 ;
-        RECT 0.740 2.180 1.070 2.350 ;
+        RECT 0.595 1.675 0.925 1.840 ;
       LAYER met1 ;
         RECT 1.975 1.055 2.265 1.345 ;
         RECT 0.690 1.130 1.975 1.270 ;
@@ -1285,6 +1295,8 @@ MACRO uca12t_sdff_1
         RECT 5.935 1.675 6.465 1.725 ;
         RECT 6.115 1.725 6.465 1.835 ;
         RECT 6.115 1.835 6.625 1.845 ;
+        RECT 0.595 1.840 0.925 1.845 ;
+        RECT 0.755 1.845 0.925 2.180 ;
         RECT 6.295 1.845 6.455 2.005 ;
         RECT 6.455 1.845 6.625 2.025 ;
         RECT 6.625 1.855 6.645 2.025 ;
@@ -1296,6 +1308,7 @@ MACRO uca12t_sdff_1
         RECT 6.475 2.025 6.645 2.720 ;
         RECT 4.830 2.035 4.905 2.100 ;
         RECT 4.830 2.100 4.910 2.430 ;
+        RECT 0.740 2.180 1.070 2.350 ;
         RECT 5.940 2.180 6.270 2.350 ;
         RECT 5.325 2.255 5.405 2.465 ;
         RECT 3.875 2.315 4.135 2.485 ;

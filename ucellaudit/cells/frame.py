@@ -53,16 +53,17 @@ def body_pins(cell):
 
 
 def pins_cover_their_li1(cell):
-    """Each li1 pin shape grows to the whole li1 polygon it lies on (a flat cell): the LEF writes the
-    rest of li1 as obstruction, and an obstruction touching its own pin leaves the router no room for a
-    via on that pin (OpenROAD found no access point on the flops' CLK).  The growth is added as
-    rectangles beside the labelled pin rectangle: Magic makes a port only of a pin rectangle under a
-    label, not of a polygon."""
+    """Each li1 pin shape takes in the li1 of its own polygon within li.3 of it (a flat cell): the LEF
+    writes the rest of li1 as obstruction, and an obstruction closer than li.3 to its own pin leaves the
+    router no room for a via there (OpenROAD found no access point on the flops' CLK).  The growth is
+    added as rectangles beside the labelled pin rectangle: Magic makes a port only of a pin rectangle
+    under a label, not of a polygon."""
     layout = cell.layout()
     pins = cell.shapes(layout.layer(*T.LAYERS["li1.pin"]))
     drawn = db.Region(cell.shapes(layout.layer(*T.LAYERS["li1.drawing"]))).merged()
     labelled = db.Region(pins)
-    growth = drawn.interacting(labelled) - labelled
+    near = labelled.sized(round(T.LI1_SPACE / layout.dbu))
+    growth = (drawn.interacting(labelled) & near) - labelled
     for part in growth.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
         pins.insert(part.bbox())
 

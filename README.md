@@ -43,7 +43,7 @@ goes on for every other cell.
 | wells | nwell and nsdm/psdm edges at both sides at the template heights (or equal across the library) |
 | abutment | no shape nearer the boundary than half its kit spacing rule (difftap.3, poly.2, li.3, m1.2, ...) |
 | grid | vertices on the manufacturing grid (GDS, LEF); each signal pin covers a vertical track of its layer |
-| pin_access | on-grid access points (li1 x met1 track crossings taking an mcon) per signal pin, at least the template's minimum |
+| pin_access | on-grid access points (li1 x met1 track crossings taking an mcon, its met1 pad and a met1 lead out of it, as OpenROAD's pin access judges them) per signal pin, at least the template's minimum |
 | taps | tap cells tie nwell to VPWR and the substrate to VGND; with `--def`, every diffusion within the latch-up reach |
 | lef_lint | one PORT per pin, USE and DIRECTION, CLASS of fill and tap cells, SITE and SYMMETRY, OBS over non-pin metal |
 | views | LEF, Liberty, SPICE and Verilog agree on pins, directions and area; arcs cover each function; tables rise with load |
