@@ -13,17 +13,17 @@ time of the cell's two runs.
 
 | cell | corner | figures | failed | delay | transition | capacitance | energy | leakage | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|
-| uca12t_inv_1 | tt_025C_1v80 | 12 | 0 | -3.5 % | -2.4 % | -0.0 % | -2.2 % | -0.1 % | 9.7 |
-| uca12t_inv_1 | ss_100C_1v60 | 12 | 0 | -2.9 % | +2.5 % | +0.0 % | -1.1 % | -0.0 % | 8.6 |
-| uca12t_buf_2 | tt_025C_1v80 | 12 | 0 | -1.5 % | +1.0 % | -0.0 % | +0.4 % | -0.0 % | 11.9 |
-| uca12t_buf_2 | ss_100C_1v60 | 12 | 0 | -1.3 % | +0.9 % | -0.0 % | +0.3 % | -0.0 % | 9.3 |
-| uca12t_fa16_1 | tt_025C_1v80 | 66 | 0 | +2.6 % | +1.4 % | -1.1 % | +0.6 % | -0.0 % | 154.6 |
-| uca12t_fa16_1 | ss_100C_1v60 | 66 | 0 | +1.3 % | +1.2 % | -1.1 % | +1.4 % | -0.0 % | 150.6 |
-| uca12t_fa_1 | tt_025C_1v80 | 66 | 0 | -2.2 % | +0.6 % | -2.6 % | +5.9 % | -0.0 % | 40.8 |
-| uca12t_fa_1 | ss_100C_1v60 | 66 | 0 | -2.5 % | -0.7 % | -2.2 % | +5.8 % | -0.0 % | 45.5 |
+| uca12t_inv_1 | tt_025C_1v80 | 12 | 0 | -3.5 % | -2.4 % | -0.0 % | -2.2 % | -0.1 % | 15.1 |
+| uca12t_inv_1 | ss_100C_1v60 | 12 | 0 | -2.9 % | +2.5 % | +0.0 % | -1.1 % | -0.0 % | 14.6 |
+| uca12t_buf_2 | tt_025C_1v80 | 12 | 0 | -1.5 % | +1.0 % | -0.0 % | +0.4 % | -0.0 % | 15.7 |
+| uca12t_buf_2 | ss_100C_1v60 | 12 | 0 | -1.3 % | +0.9 % | -0.0 % | +0.3 % | -0.0 % | 15.8 |
+| uca12t_fa16_1 | tt_025C_1v80 | 66 | 0 | +2.6 % | +1.4 % | -1.1 % | +0.6 % | -0.0 % | 215.3 |
+| uca12t_fa16_1 | ss_100C_1v60 | 66 | 0 | +1.3 % | +1.2 % | -1.1 % | +1.4 % | -0.0 % | 210.8 |
+| uca12t_fa_1 | tt_025C_1v80 | 66 | 0 | -2.2 % | +0.6 % | -2.6 % | +5.9 % | -0.0 % | 57.5 |
+| uca12t_fa_1 | ss_100C_1v60 | 66 | 0 | -2.5 % | -0.7 % | -2.2 % | +5.8 % | -0.0 % | 50.3 |
 
-tt_025C_1v80: 217 s of ngspice in all.
-ss_100C_1v60: 214 s of ngspice in all.
+tt_025C_1v80: 304 s of ngspice in all.
+ss_100C_1v60: 291 s of ngspice in all.
 
 ## Input driver claim: uca12t_fa16_1, tt_025C_1v80
 
@@ -99,12 +99,12 @@ Tolerances as above; setup, hold and min pulse width as delays.
 
 | cell | corner | figures | failed | clock-to-Q | transition | setup | hold | min pulse width | capacitance | energy | leakage | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| uca12t_sdff_1 | tt_025C_1v80 | 73 | 0 | -0.7 % | +0.8 % | +1.9 % | +3.2 % | -1.8 % | +3.0 % | -3.0 % | +7.7 % | 272.4 |
-| uca12t_sdff_1 | ss_100C_1v60 | 73 | 0 | -0.4 % | +0.7 % | +1.9 % | -4.2 % | -1.8 % | +2.9 % | -2.9 % | +0.6 % | 291.1 |
-| uca12t_edff_1 | tt_025C_1v80 | 48 | 0 | -0.7 % | +0.8 % | +3.2 % | -3.0 % | -1.8 % | +4.3 % | -3.2 % | +8.6 % | 103.7 |
-| uca12t_edff_1 | ss_100C_1v60 | 48 | 0 | -0.4 % | +0.8 % | +4.6 % | -3.0 % | -1.8 % | +4.0 % | -3.0 % | +0.4 % | 100.6 |
-| uca12t_conb_1 | tt_025C_1v80 | 1 | 0 | - | - | - | - | - | - | - | -1.6e-09 nW (Liberty 0.0e+00) | 4.8 |
-| uca12t_conb_1 | ss_100C_1v60 | 1 | 0 | - | - | - | - | - | - | - | 2.1e-09 nW (Liberty 0.0e+00) | 5.0 |
+| uca12t_sdff_1 | tt_025C_1v80 | 73 | 0 | -0.7 % | +0.8 % | +0.6 % | +1.9 % | -1.8 % | +3.0 % | -3.0 % | +7.8 % | 363.9 |
+| uca12t_sdff_1 | ss_100C_1v60 | 73 | 0 | -0.4 % | +0.7 % | +1.9 % | -3.0 % | -1.8 % | +2.9 % | -2.8 % | +0.7 % | 390.4 |
+| uca12t_edff_1 | tt_025C_1v80 | 48 | 0 | -0.7 % | +0.8 % | +3.2 % | -4.2 % | -1.8 % | +4.3 % | -3.3 % | +8.6 % | 176.7 |
+| uca12t_edff_1 | ss_100C_1v60 | 48 | 0 | -0.4 % | +0.8 % | +4.6 % | -4.2 % | -1.8 % | +4.1 % | -3.2 % | +0.4 % | 167.4 |
+| uca12t_conb_1 | tt_025C_1v80 | 1 | 0 | - | - | - | - | - | - | - | -1.6e-09 nW (Liberty 0.0e+00) | 7.6 |
+| uca12t_conb_1 | ss_100C_1v60 | 1 | 0 | - | - | - | - | - | - | - | 2.1e-09 nW (Liberty 0.0e+00) | 7.9 |
 
 ### Setup and hold margin tests
 
@@ -114,46 +114,46 @@ limit L must capture in every side state, and m on the failing side must not in 
 
 | cell | corner | figure | Liberty ns | m ns | simulated ns | L + m passes | L - m fails |
 |---|---|---|---|---|---|---|---|
-| uca12t_sdff_1 | tt_025C_1v80 | D setup_rising rise_constraint | 0.24252 | 0.01213 | 0.24404 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | D setup_rising fall_constraint | 0.27708 | 0.01385 | 0.27881 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | D hold_rising rise_constraint | -0.20117 | 0.01006 | -0.20243 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | D hold_rising fall_constraint | -0.15881 | 0.00794 | -0.15781 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCD setup_rising rise_constraint | 0.24394 | 0.01220 | 0.24547 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCD setup_rising fall_constraint | 0.27929 | 0.01396 | 0.28104 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCD hold_rising rise_constraint | -0.20283 | 0.01014 | -0.20410 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCD hold_rising fall_constraint | -0.15790 | 0.00789 | -0.15888 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCE setup_rising rise_constraint | 0.22328 | 0.01116 | 0.21909 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCE setup_rising fall_constraint | 0.28873 | 0.01444 | 0.28692 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCE hold_rising rise_constraint | -0.10021 | 0.00501 | -0.09708 | yes | yes |
-| uca12t_sdff_1 | tt_025C_1v80 | SCE hold_rising fall_constraint | -0.14181 | 0.00709 | -0.14269 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | D setup_rising rise_constraint | 0.37143 | 0.01857 | 0.37375 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | D setup_rising fall_constraint | 0.29017 | 0.01451 | 0.28835 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | D hold_rising rise_constraint | -0.29133 | 0.01457 | -0.29315 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | D hold_rising fall_constraint | -0.09282 | 0.00464 | -0.09572 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCD setup_rising rise_constraint | 0.37313 | 0.01866 | 0.37547 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCD setup_rising fall_constraint | 0.29206 | 0.01460 | 0.29389 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCD hold_rising rise_constraint | -0.29273 | 0.01464 | -0.29456 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCD hold_rising fall_constraint | -0.09248 | 0.00462 | -0.09653 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCE setup_rising rise_constraint | 0.35503 | 0.01775 | 0.34837 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCE setup_rising fall_constraint | 0.38605 | 0.01930 | 0.38846 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCE hold_rising rise_constraint | -0.15263 | 0.00763 | -0.15168 | yes | yes |
-| uca12t_sdff_1 | ss_100C_1v60 | SCE hold_rising fall_constraint | -0.08273 | 0.00414 | -0.08428 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | D setup_rising rise_constraint | 0.24648 | 0.01232 | 0.24802 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | D setup_rising fall_constraint | 0.28992 | 0.01450 | 0.29173 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | D hold_rising rise_constraint | -0.20812 | 0.01041 | -0.20943 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | D hold_rising fall_constraint | -0.17813 | 0.00891 | -0.17925 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | DE setup_rising rise_constraint | 0.22830 | 0.01142 | 0.22117 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | DE setup_rising fall_constraint | 0.26783 | 0.01339 | 0.26616 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | DE hold_rising rise_constraint | -0.18742 | 0.00937 | -0.19327 | yes | yes |
-| uca12t_edff_1 | tt_025C_1v80 | DE hold_rising fall_constraint | -0.15071 | 0.00754 | -0.14977 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | D setup_rising rise_constraint | 0.37843 | 0.01892 | 0.38079 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | D setup_rising fall_constraint | 0.30664 | 0.01533 | 0.30472 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | D hold_rising rise_constraint | -0.29770 | 0.01488 | -0.29956 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | D hold_rising fall_constraint | -0.11909 | 0.00595 | -0.12132 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | DE setup_rising rise_constraint | 0.36321 | 0.01816 | 0.34732 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | DE setup_rising fall_constraint | 0.33976 | 0.01699 | 0.34188 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | DE hold_rising rise_constraint | -0.29936 | 0.01497 | -0.30871 | yes | yes |
-| uca12t_edff_1 | ss_100C_1v60 | DE hold_rising fall_constraint | -0.09106 | 0.00455 | -0.09277 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D setup_rising rise_constraint | 0.24401 | 0.01220 | 0.24554 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D setup_rising fall_constraint | 0.27796 | 0.01390 | 0.27969 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D hold_rising rise_constraint | -0.20250 | 0.01013 | -0.20377 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | D hold_rising fall_constraint | -0.15933 | 0.00797 | -0.15834 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD setup_rising rise_constraint | 0.24514 | 0.01226 | 0.24668 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD setup_rising fall_constraint | 0.28051 | 0.01403 | 0.28227 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD hold_rising rise_constraint | -0.20439 | 0.01022 | -0.20567 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCD hold_rising fall_constraint | -0.15942 | 0.00797 | -0.16041 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE setup_rising rise_constraint | 0.22338 | 0.01117 | 0.22198 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE setup_rising fall_constraint | 0.28788 | 0.01439 | 0.28609 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE hold_rising rise_constraint | -0.09816 | 0.00491 | -0.09632 | yes | yes |
+| uca12t_sdff_1 | tt_025C_1v80 | SCE hold_rising fall_constraint | -0.14344 | 0.00717 | -0.14255 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D setup_rising rise_constraint | 0.37326 | 0.01866 | 0.37559 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D setup_rising fall_constraint | 0.29129 | 0.01456 | 0.28947 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D hold_rising rise_constraint | -0.29341 | 0.01467 | -0.29524 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | D hold_rising fall_constraint | -0.09397 | 0.00470 | -0.09691 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD setup_rising rise_constraint | 0.37505 | 0.01875 | 0.37739 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD setup_rising fall_constraint | 0.29345 | 0.01467 | 0.29529 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD hold_rising rise_constraint | -0.29448 | 0.01472 | -0.29632 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCD hold_rising fall_constraint | -0.09443 | 0.00472 | -0.09738 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE setup_rising rise_constraint | 0.35535 | 0.01777 | 0.34869 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE setup_rising fall_constraint | 0.38423 | 0.01921 | 0.38663 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE hold_rising rise_constraint | -0.14981 | 0.00749 | -0.14887 | yes | yes |
+| uca12t_sdff_1 | ss_100C_1v60 | SCE hold_rising fall_constraint | -0.08319 | 0.00416 | -0.08475 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D setup_rising rise_constraint | 0.24771 | 0.01239 | 0.24926 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D setup_rising fall_constraint | 0.29651 | 0.01483 | 0.29836 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D hold_rising rise_constraint | -0.20827 | 0.01041 | -0.20957 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | D hold_rising fall_constraint | -0.18309 | 0.00915 | -0.18423 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE setup_rising rise_constraint | 0.23143 | 0.01157 | 0.22420 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE setup_rising fall_constraint | 0.26998 | 0.01350 | 0.26829 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE hold_rising rise_constraint | -0.18975 | 0.00949 | -0.19805 | yes | yes |
+| uca12t_edff_1 | tt_025C_1v80 | DE hold_rising fall_constraint | -0.15372 | 0.00769 | -0.15276 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D setup_rising rise_constraint | 0.38136 | 0.01907 | 0.38375 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D setup_rising fall_constraint | 0.31643 | 0.01582 | 0.31445 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D hold_rising rise_constraint | -0.29769 | 0.01488 | -0.29955 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | D hold_rising fall_constraint | -0.12426 | 0.00621 | -0.12814 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE setup_rising rise_constraint | 0.36868 | 0.01843 | 0.35255 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE setup_rising fall_constraint | 0.34289 | 0.01714 | 0.34504 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE hold_rising rise_constraint | -0.30399 | 0.01520 | -0.31729 | yes | yes |
+| uca12t_edff_1 | ss_100C_1v60 | DE hold_rising fall_constraint | -0.09637 | 0.00482 | -0.09698 | yes | yes |
 
 ## Failed figures
 

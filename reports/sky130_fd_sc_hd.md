@@ -74,11 +74,11 @@
 
 | cell | check | where | what | rule |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a21bo_4 | pin_access | PIN A2 li1 4.025,1.010 .. 5.700,1.765 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges |
-| sky130_fd_sc_hd__a21boi_2 | pin_access | PIN A2 li1 2.095,1.035 .. 3.795,1.675 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges |
-| sky130_fd_sc_hd__a311o_4 | pin_access | PIN X li1 2.195,0.295 .. 3.885,1.715 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges |
-| sky130_fd_sc_hd__a41o_4 | pin_access | PIN X li1 0.150,0.255 .. 1.605,2.465 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges |
-| sky130_fd_sc_hd__fa_2 | pin_access | PIN CIN li1 2.125,0.965 .. 5.920,1.955 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges |
+| sky130_fd_sc_hd__a21bo_4 | pin_access | PIN A2 li1 4.025,1.010 .. 5.700,1.765 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges, and so does a 0.14 met1 wire from it, 3 widths long in one of four directions |
+| sky130_fd_sc_hd__a21boi_2 | pin_access | PIN A2 li1 2.095,1.035 .. 3.795,1.675 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges, and so does a 0.14 met1 wire from it, 3 widths long in one of four directions |
+| sky130_fd_sc_hd__a311o_4 | pin_access | PIN X li1 2.195,0.295 .. 3.885,1.715 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges, and so does a 0.14 met1 wire from it, 3 widths long in one of four directions |
+| sky130_fd_sc_hd__a41o_4 | pin_access | PIN X li1 0.150,0.255 .. 1.605,2.465 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges, and so does a 0.14 met1 wire from it, 3 widths long in one of four directions |
+| sky130_fd_sc_hd__fa_2 | pin_access | PIN CIN li1 2.125,0.965 .. 5.920,1.955 | 0 on-grid access point(s) (none), the template asks 1 | a signal pin has >= 1 on-grid access point(s): li1 x met1 track crossings where a 0.17 mcon fits in the li1 pin (ct.4 0.00), keeps ct.2 0.19 from other mcons, and its met1 pad (0.03 / 0.06, m1.4 / m1.5, either way) keeps m1.2 0.14 from other nets' met1 and half of it from the side edges, and so does a 0.14 met1 wire from it, 3 widths long in one of four directions |
 
 ## taps (5 of 12 findings)
 
@@ -116,10 +116,10 @@ One run of `ucellaudit kit-audit`: wall-clock seconds of the whole audit (readin
 
 | run | cells | seconds |
 |---|---|---|
-| audit | 446 | 13.7 |
-| Magic full DRC | 446 | 11.5 |
+| audit | 446 | 17.2 |
+| Magic full DRC | 446 | 12.9 |
 
-Audit / DRC: 1.20 (goal <= 0.05: not met, see UNMET.md).
+Audit / DRC: 1.34 (goal <= 0.05: not met, see UNMET.md).
 
 ## Hand checks
 
