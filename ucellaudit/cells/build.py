@@ -5,17 +5,18 @@ import klayout.db as db
 
 from ..tech import T
 from . import CELLS
-from .frame import pins_cover_their_li1
+from .frame import grow_li1_pins
 
 DBU = 0.001
 
 
 def draw(spec, layout):
-    """The flat cell of `spec`, drawn into `layout` (no PCell variants are left), its li1 pins whole."""
+    """The flat cell of `spec`, drawn into `layout` (no PCell variants are left), its li1 pins grown
+    over their own li1 within li.3 (frame.grow_li1_pins)."""
     cell = layout.create_cell(spec.name)
     spec.draw(cell)
     cell.flatten(-1, True)
-    pins_cover_their_li1(cell)
+    grow_li1_pins(cell)
     for orphan in [c for c in layout.each_cell() if c.is_pcell_variant() and c.parent_cells() == 0]:
         orphan.delete()
     return cell

@@ -52,7 +52,7 @@ def body_pins(cell):
     label(cell, "pwell.label", "VNB", x, 0)
 
 
-def pins_cover_their_li1(cell):
+def grow_li1_pins(cell):
     """Each li1 pin shape takes in the li1 of its own polygon within li.3 of it (a flat cell): the LEF
     writes the rest of li1 as obstruction, and an obstruction closer than li.3 to its own pin leaves the
     router no room for a via there (OpenROAD found no access point on the flops' CLK).  The growth is
